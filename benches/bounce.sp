@@ -1,0 +1,37 @@
+* ---------------------------------------------------------------------------
+* bounce.sp    clamp release after a 2 V, 2 ns VSS bounce
+* ---------------------------------------------------------------------------
+* Both directions run side by side. Downward, the rail sees 5.6 V for 2 ns.
+* The supply settles at 3.6 V before the bounce at 15 us.
+.include benches/fixture.inc
+.include benches/supply.inc
+
+Vsupply  SOURCE 0 pwl(0 0 5u 3.6)
+
+* VSS pulled down
+Xsupply1 SOURCE VDD1 bench_supply
+Vbounce1 BOUNCE1 0 pwl(0 0 15u 0 15.0005u -2 15.002u -2 15.0025u 0)
+Xreturn1 BOUNCE1 VSS1 bench_supply
+Xfix1    PAD0_1 PAD1_1 VDD1 VSS1 nicrail_fixture
+Xpads1   PAD0_1 PAD1_1 0 quiet_pads
+
+* VSS pushed up
+Xsupply2 SOURCE VDD2 bench_supply
+Vbounce2 BOUNCE2 0 pwl(0 0 15u 0 15.0005u 2 15.002u 2 15.0025u 0)
+Xreturn2 BOUNCE2 VSS2 bench_supply
+Xfix2    PAD0_2 PAD1_2 VDD2 VSS2 nicrail_fixture
+Xpads2   PAD0_2 PAD1_2 0 quiet_pads
+
+.control
+set num_threads=1
+tran 2n 18u uic
+let down = abs(i(vbounce1)) * 1e6
+let up   = abs(i(vbounce2)) * 1e6
+meas tran after_down max down from=16.0025u to=18u
+meas tran after_up   max up   from=16.0025u to=18u
+meas tran gate_down_v max v(xfix1.xdut.gate) from=15u to=18u
+meas tran gate_up_v   max v(xfix2.xdut.gate) from=15u to=18u
+echo "clamp_after_ua = $&after_down"
+echo "clamp_after_ua = $&after_up"
+.endc
+.end

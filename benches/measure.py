@@ -1,0 +1,128 @@
+# ---------------------------------------------------------------------------
+# measure.py    waveform measurements for the nicrail benches
+# ---------------------------------------------------------------------------
+"""Measurements that ngspice's own meas cannot make."""
+
+import math
+import os
+import sys
+
+import numpy
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Waveform files
+# ---------------------------------------------------------------------------
+
+def read_wrdata(path, columns):
+    """Return time and `columns` signals from an ngspice wrdata file.
+
+    wrdata writes a time column ahead of every vector, so a file of n vectors
+    holds 2 n numbers a row, and every time column must agree.
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such waveform file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2 * columns:
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {2 * columns}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    data = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(data)):
+        raise MeasureError(f"{path}: a sample is not finite")
+    time = data[:, 0]
+    for column in range(1, columns):
+        if not numpy.allclose(data[:, 2 * column], time, rtol=0, atol=1e-15):
+            raise MeasureError(f"{path}: time columns disagree")
+    return time, [data[:, 2 * column + 1] for column in range(columns)]
+
+
+# ---------------------------------------------------------------------------
+# Harmonic distortion
+# ---------------------------------------------------------------------------
+
+def thd_dbc(time, signal, frequency, harmonics=10):
+    """THD in dBc of a uniformly sampled signal over whole periods.
+
+    The last whole number of periods in the record is taken, so a coherent
+    rectangular-window FFT puts every harmonic on its own bin.
+    """
+    if frequency <= 0:
+        raise MeasureError("frequency must be positive")
+    steps = numpy.diff(time)
+    step = steps.mean()
+    if step <= 0 or numpy.max(numpy.abs(steps - step)) > 1e-6 * step:
+        raise MeasureError("samples are not uniform in time")
+    per_period = 1.0 / (frequency * step)
+    if abs(per_period - round(per_period)) > 1e-3:
+        raise MeasureError(f"a period is {per_period:.4f} samples, not a whole number")
+    per_period = int(round(per_period))
+    periods = (len(signal) - 1) // per_period
+    if periods < 1 or per_period < 2 * (harmonics + 1):
+        raise MeasureError("record too short for the harmonics asked")
+    window = numpy.asarray(signal[-periods * per_period - 1:-1], dtype=float)
+    spectrum = numpy.abs(numpy.fft.rfft(window - window.mean()))
+    fundamental = spectrum[periods]
+    if fundamental <= 0:
+        raise MeasureError("no fundamental in the record")
+    power = sum(spectrum[periods * order] ** 2 for order in range(2, harmonics + 1))
+    if power <= 0:
+        return -math.inf
+    return 10.0 * math.log10(power / fundamental ** 2)
+
+
+# ---------------------------------------------------------------------------
+# Clamp gate rebounds
+# ---------------------------------------------------------------------------
+
+def gate_rebounds(gate, current, swing=0.3, min_current=10e-3):
+    """Count rises of the gate by `swing` above its running minimum.
+
+    The count starts after the gate's first peak, which is the running
+    maximum once the gate has fallen `swing` below it. A rise counts only
+    while the discharge current magnitude exceeds `min_current`; after each
+    counted rise the search for the next peak starts again.
+    """
+    gate = numpy.asarray(gate, dtype=float)
+    current = numpy.abs(numpy.asarray(current, dtype=float))
+    if gate.shape != current.shape or gate.size == 0:
+        raise MeasureError("gate and current must be equal, non-empty records")
+    count = 0
+    falling = False
+    extreme = gate[0]
+    for value, flowing in zip(gate, current > min_current):
+        if not falling:
+            extreme = max(extreme, value)
+            if value < extreme - swing:
+                falling = True
+                extreme = value
+        else:
+            extreme = min(extreme, value)
+            if value > extreme + swing:
+                if flowing:
+                    count += 1
+                falling = False
+                extreme = value
+    return count
+
+
+def main_report(function):
+    """Run a post-script body and turn a measurement error into exit 1."""
+    try:
+        function()
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        sys.exit(1)

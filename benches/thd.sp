@@ -1,0 +1,30 @@
+* ---------------------------------------------------------------------------
+* thd.sp    pad distortion of a 50 kHz sine from 1 kohm
+* ---------------------------------------------------------------------------
+.param cdecap=100p
+.include benches/fixture.inc
+
+* supply
+Vsupply  SUPPLY 0  {vdd}
+Rsupply  SUPPLY S1 1
+Lsupply  S1 VDD    5n
+
+* guarded input, 2.8 Vpp at 1.5 V
+Vsignal  SIGNAL 0  sin(1.5 1.4 50k)
+Rsource  SIGNAL PAD0 1k
+Vquiet   QUIET 0   1.5
+Rquiet   QUIET PAD1 1k
+
+* macro with its loads
+Xfix     PAD0 PAD1 VDD 0 nicrail_fixture cdecap={cdecap}
+
+.control
+set num_threads=1
+option reltol=1e-6 abstol=1e-15 vntol=1e-9
+tran 10n 60u 0 10n
+
+* last two periods, 1000 samples a period
+linearize v(pad0)
+wrdata thd_pad.txt v(pad0)
+.endc
+.end

@@ -1,0 +1,212 @@
+# ---------------------------------------------------------------------------
+# test_measure.py    tests of the bench measurement code
+# ---------------------------------------------------------------------------
+import math
+import os
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def sine_record(harmonics_dbc, frequency=50e3, periods=3, per_period=1000, phases=None):
+    time = numpy.arange(periods * per_period + 1) / (frequency * per_period)
+    signal = 1.5 + 1.4 * numpy.sin(2 * math.pi * frequency * time)
+    for order, level in harmonics_dbc.items():
+        phase = 0.0 if phases is None else phases[order]
+        amplitude = 1.4 * 10 ** (level / 20)
+        signal += amplitude * numpy.sin(2 * math.pi * order * frequency * time + phase)
+    return time, signal
+
+
+def write_wrdata(path, time, *signals):
+    with open(path, "w") as handle:
+        for index, moment in enumerate(time):
+            fields = []
+            for signal in signals:
+                fields += [f"{moment:.15e}", f"{signal[index]:.15e}"]
+            handle.write(" ".join(fields) + "\n")
+
+
+# ---------------------------------------------------------------------------
+# Harmonic distortion
+# ---------------------------------------------------------------------------
+
+def test_thd_of_two_known_harmonics():
+    time, signal = sine_record({2: -60.0, 3: -70.0})
+    expected = 10 * math.log10(10 ** -6 + 10 ** -7)
+    assert measure.thd_dbc(time, signal, 50e3) == pytest.approx(expected, abs=0.01)
+
+
+def test_thd_amplitude_not_power():
+    # A harmonic at half the amplitude of another sits 6 dB lower.
+    time, signal = sine_record({2: -66.02})
+    assert measure.thd_dbc(time, signal, 50e3) == pytest.approx(-66.02, abs=0.01)
+
+
+def test_thd_sign_and_phase():
+    time, signal = sine_record({3: -85.0}, phases={3: 1.3})
+    value = measure.thd_dbc(time, signal, 50e3)
+    assert value == pytest.approx(-85.0, abs=0.01)
+    assert value < 0
+
+
+def test_thd_ignores_offset_and_settling_record():
+    time, signal = sine_record({2: -75.0}, periods=4)
+    signal[:500] += 0.2
+    keep = time >= 20e-6 - 1e-12
+    assert measure.thd_dbc(time[keep], signal[keep], 50e3) == pytest.approx(-75.0, abs=0.01)
+
+
+def test_thd_pure_sine_is_far_down():
+    time, signal = sine_record({})
+    assert measure.thd_dbc(time, signal, 50e3) < -200
+
+
+def test_thd_rejects_uneven_samples():
+    time, signal = sine_record({2: -60.0})
+    time = time.copy()
+    time[10] += 1e-9
+    with pytest.raises(measure.MeasureError):
+        measure.thd_dbc(time, signal, 50e3)
+
+
+def test_thd_rejects_fractional_period():
+    time, signal = sine_record({2: -60.0})
+    with pytest.raises(measure.MeasureError):
+        measure.thd_dbc(time, signal, 51e3)
+
+
+# ---------------------------------------------------------------------------
+# Gate rebounds
+# ---------------------------------------------------------------------------
+
+def gate_record(points):
+    """Piecewise-linear gate from (value) corners, 100 samples each leg."""
+    gate = []
+    for start, stop in zip(points[:-1], points[1:]):
+        gate += list(numpy.linspace(start, stop, 100, endpoint=False))
+    gate.append(points[-1])
+    return numpy.array(gate)
+
+
+def test_no_rebound_on_monotonic_release():
+    gate = gate_record([0.0, 4.0, 3.0, 1.0, 0.0])
+    assert measure.gate_rebounds(gate, numpy.ones_like(gate)) == 0
+
+
+def test_one_rebound_counted():
+    gate = gate_record([0.0, 4.0, 2.0, 2.5, 1.0])
+    assert measure.gate_rebounds(gate, numpy.ones_like(gate)) == 1
+
+
+def test_two_rebounds_counted():
+    gate = gate_record([0.0, 4.0, 2.0, 2.5, 1.5, 2.0, 0.5])
+    assert measure.gate_rebounds(gate, numpy.ones_like(gate)) == 2
+
+
+def test_small_wiggle_is_not_a_rebound():
+    gate = gate_record([0.0, 4.0, 2.0, 2.25, 1.0])
+    assert measure.gate_rebounds(gate, numpy.ones_like(gate)) == 0
+
+
+def test_rebound_without_current_is_not_counted():
+    gate = gate_record([0.0, 4.0, 2.0, 2.5, 1.0])
+    current = numpy.full_like(gate, 5e-3)
+    assert measure.gate_rebounds(gate, current) == 0
+
+
+def test_negative_discharge_current_counts():
+    gate = gate_record([0.0, 4.0, 2.0, 2.5, 1.0])
+    assert measure.gate_rebounds(gate, -numpy.ones_like(gate)) == 1
+
+
+# ---------------------------------------------------------------------------
+# Waveform files and post scripts
+# ---------------------------------------------------------------------------
+
+def run_post(script, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", script)],
+                          capture_output=True, text=True, env=environment)
+
+
+def test_thd_post_reads_its_file(tmp_path):
+    time, signal = sine_record({2: -80.0, 4: -90.0}, periods=3)
+    write_wrdata(tmp_path / "thd_pad.txt", time, signal)
+    result = run_post("thd.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    value = float(result.stdout.split("=")[1])
+    assert value == pytest.approx(10 * math.log10(1e-8 + 1e-9), abs=0.01)
+
+
+def test_thd_post_fails_without_file(tmp_path):
+    result = run_post("thd.py", tmp_path)
+    assert result.returncode != 0
+    assert "thd_dbc" not in result.stdout
+
+
+def test_thd_post_fails_on_garbled_file(tmp_path):
+    with open(os.path.join(CASES, "garbled_wrdata.txt")) as source:
+        (tmp_path / "thd_pad.txt").write_text(source.read())
+    result = run_post("thd.py", tmp_path)
+    assert result.returncode != 0
+    assert "thd_dbc" not in result.stdout
+
+
+def test_rebounds_post_counts(tmp_path):
+    gate = gate_record([0.0, 4.0, 2.0, 2.5, 1.0])
+    time = numpy.arange(gate.size) * 1e-9
+    write_wrdata(tmp_path / "zap_gate.txt", time, gate, numpy.ones_like(gate))
+    result = run_post("rebounds.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "gate_rebounds = 1"
+
+
+def test_rebounds_post_fails_on_short_row(tmp_path):
+    (tmp_path / "zap_gate.txt").write_text("0 1 0 1\n1e-9 2 1e-9\n")
+    result = run_post("rebounds.py", tmp_path)
+    assert result.returncode != 0
+    assert "gate_rebounds" not in result.stdout
+
+
+def test_read_wrdata_rejects_disagreeing_time(tmp_path):
+    (tmp_path / "wave.txt").write_text("0 1 0 2\n1e-9 1 2e-9 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(tmp_path / "wave.txt"), 2)
+
+
+def test_read_wrdata_rejects_words(tmp_path):
+    (tmp_path / "wave.txt").write_text("0 1.5\n1e-9 abc\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(tmp_path / "wave.txt"), 1)
+
+
+# ---------------------------------------------------------------------------
+# HBM network into a short
+# ---------------------------------------------------------------------------
+
+def test_hbm_into_short(tmp_path):
+    # JS-001 figures at 2 kV: 1.33 A peak, 5 ns 10 to 90% rise, 150 ns decay.
+    deck = tmp_path / "hbm_short.sp"
+    with open(os.path.join(CASES, "hbm_short.sp")) as source:
+        text = source.read().replace("../../benches/hbm.inc", os.path.join(ROOT, "benches", "hbm.inc"))
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    time, (current,) = measure.read_wrdata(str(tmp_path / "hbm_short.txt"), 1)
+    peak = current.max()
+    at_peak = time[current.argmax()]
+    rise = time[numpy.argmax(current >= 0.9 * peak)] - time[numpy.argmax(current >= 0.1 * peak)]
+    after = time > at_peak
+    decay = time[after][numpy.argmax(current[after] <= peak / math.e)] - at_peak
+    assert peak == pytest.approx(1.33, rel=0.10)
+    assert rise == pytest.approx(5e-9, rel=0.10)
+    assert decay == pytest.approx(150e-9, rel=0.10)
