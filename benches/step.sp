@@ -4,6 +4,7 @@
 * A 0 to 3.6 V step in 20 ns fires the trigger. The stiff supply has 1 ohm
 * and 5 nH. The limited one stands in for a regulator that folds back at
 * 100 mA, so the clamp pulls the rail down to about 1 V while it is on.
+* The diode of the limited supply drops about 50 mV at full current.
 .include benches/fixture.inc
 .include benches/supply.inc
 
@@ -14,17 +15,19 @@ Xsupply1 SOURCE VDD1 bench_supply
 Xfix1    PAD0_1 PAD1_1 VDD1 0 nicrail_fixture
 Xpads1   PAD0_1 PAD1_1 0 quiet_pads
 
-* 100 mA limited supply
-Vmeter2  SOURCE LIMIT_IN 0
-Blimit   LIMIT_IN LIMIT_OUT i = 0.1 * tanh(v(LIMIT_IN, LIMIT_OUT) / 0.1)
-Llimit   LIMIT_OUT VDD2 5n
+* 100 mA limited supply, a current source that a diode clamps at 3.6 V
+Ilimit   0 LIMIT pwl(0 0 20n 100m)
+Dlimit   LIMIT REGULATED dregulator
+Vregulated REGULATED 0 3.55
+Vmeter2  LIMIT VDD2 0
+.model dregulator d(is=1e-12 n=0.1)
 Xfix2    PAD0_2 PAD1_2 VDD2 0 nicrail_fixture
 Xpads2   PAD0_2 PAD1_2 0 quiet_pads
 
 .control
 set num_threads=1
 tran 1n 2.02u uic
-let stiff   = abs(i(xsupply1.lsource)) * 1e6
+let stiff   = abs(i(l.xsupply1.lsource)) * 1e6
 let limited = abs(i(vmeter2)) * 1e6
 meas tran after_stiff   max stiff   from=1.02u to=2.02u
 meas tran after_limited max limited from=1.02u to=2.02u

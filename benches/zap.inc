@@ -32,7 +32,8 @@ echo "pad_peak_v = $&pad_peak_v"
 echo "rail_first_peak_v = $&rail_first_peak_v"
 echo "rail_hold_peak_v = $&rail_hold_peak_v"
 
-* gate and discharge current for the rebound count
-linearize gate i(vmeter)
+* gate and discharge current for the rebound count, waveforms for plots
+linearize rail pad gate i(vmeter)
 wrdata zap_gate.txt gate i(vmeter)
+wrdata zap_wave.txt rail pad gate
 .endc
