@@ -4,7 +4,9 @@
 .include benches/fixture.inc
 
 * 1 mA ramped in over 20 us, every node at zero
-Iforce   0 VDD pwl(0 0 20u 1m)
+* The ramp starts at 1 uA, because the kit's bipolar model stalls at zero
+* current when cold.
+Iforce   0 VDD pwl(0 1u 20u 1m)
 Xfix     PAD0 PAD1 VDD 0 nicrail_fixture
 Rquiet0  PAD0 0 1meg
 Rquiet1  PAD1 0 1meg

@@ -94,6 +94,6 @@ XRs    SL   VSS VSS rppd       w=1u   l=7.5u           $ 2 kohm, sink limit
 * ---------------------------------------------------------------------------
 * Miller compensation
 * ---------------------------------------------------------------------------
-XCc    VDD GATE cap_cmim w=82u  l=82u                  $ 10 pF, Miller ratio 0.45
+XCc    VDD GATE cap_cmim w=82u  l=82u                  $ 10 pF, Miller ratio 0.53 with Cgd
 
 .ends nicrail_hold
