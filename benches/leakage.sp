@@ -2,8 +2,10 @@
 * leakage.sp    pad leakage across the signal range
 * ---------------------------------------------------------------------------
 .include benches/fixture.inc
+.include benches/supply.inc
 
-Vsupply  VDD 0 {vdd}
+Vsupply  SOURCE 0 {vdd}
+Xsupply  SOURCE VDD bench_supply
 Xfix     PAD0 PAD1 VDD 0 nicrail_fixture
 Vquiet   PAD1 0 1.5
 

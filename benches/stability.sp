@@ -37,18 +37,8 @@ Xcurrent    VC GDC GLC loop_core vac=0 iac=1
 
 * Newton start near the hold state, away from a collapsed rail
 .option itl1=1000
-.nodeset v(VV)=4.2 v(GDV)={gate_guess} v(GLV)={gate_guess}
-.nodeset v(VC)=4.2 v(GDC)={gate_guess} v(GLC)={gate_guess}
-.nodeset v(xvoltage.xhold.x)=0.79 v(xvoltage.xhold.t)=1.93 v(xvoltage.xhold.a)=0.69 v(xvoltage.xhold.b)=0.69
-.nodeset v(xvoltage.xhold.e)=0.64 v(xvoltage.xhold.d1)=0.55 v(xvoltage.xhold.d2)=0.55 v(xvoltage.xhold.s1)=2.05
-.nodeset v(xvoltage.xhold.s2)=1.9 v(xvoltage.xhold.pb)=3.5 v(xvoltage.xhold.nb)=0.64 v(xvoltage.xhold.p3)=3.5
-.nodeset v(xvoltage.xhold.d3)=0.56 v(xvoltage.xhold.d4)=0.56 v(xvoltage.xhold.uv)=0.0 v(xvoltage.vdd_clamp)={4.2-wire_guess} v(xvoltage.vss_clamp)={wire_guess}
-.nodeset v(xvoltage.vdd_sense)=4.2
-.nodeset v(xcurrent.xhold.x)=0.79 v(xcurrent.xhold.t)=1.93 v(xcurrent.xhold.a)=0.69 v(xcurrent.xhold.b)=0.69
-.nodeset v(xcurrent.xhold.e)=0.64 v(xcurrent.xhold.d1)=0.55 v(xcurrent.xhold.d2)=0.55 v(xcurrent.xhold.s1)=2.05
-.nodeset v(xcurrent.xhold.s2)=1.9 v(xcurrent.xhold.pb)=3.5 v(xcurrent.xhold.nb)=0.64 v(xcurrent.xhold.p3)=3.5
-.nodeset v(xcurrent.xhold.d3)=0.56 v(xcurrent.xhold.d4)=0.56 v(xcurrent.xhold.uv)=0.0 v(xcurrent.vdd_clamp)={4.2-wire_guess} v(xcurrent.vss_clamp)={wire_guess}
-.nodeset v(xcurrent.vdd_sense)=4.2
+.nodeset v(VV)=4.2 v(GDV)={gate_guess} v(GLV)={gate_guess} v(xvoltage.vdd_sense)=4.2 v(xvoltage.vdd_clamp)={4.2-wire_guess} v(xvoltage.vss_clamp)={wire_guess} v(xvoltage.xhold.uv)=0
+.nodeset v(VC)=4.2 v(GDC)={gate_guess} v(GLC)={gate_guess} v(xcurrent.vdd_sense)=4.2 v(xcurrent.vdd_clamp)={4.2-wire_guess} v(xcurrent.vss_clamp)={wire_guess} v(xcurrent.xhold.uv)=0
 
 * ---------------------------------------------------------------------------
 * Loop gain at each clamp current
@@ -63,25 +53,39 @@ foreach current 1m 10m 100m 1
   alterparam wire_guess = $current * 0.25
   let index = index + 1
   reset
+  destroy all
+  let rail_v = 0
   op
   let rail_v = v(VV)
   let gate_v = v(GLV)
   echo "operating point at $current A: rail $&rail_v V, gate $&gate_v V"
-  ac dec 40 1 1g
 
-  * Middlebrook's combination of the voltage and current return ratios
-  let tv = -v(GDV)/v(GLV)
-  let ix = -v.xcurrent.vprobe#branch
-  let iy = 1 + v.xcurrent.vprobe#branch
-  let ti = ix/iy
-  let tloop = (tv*ti - 1)/(tv + ti + 2)
-  let tdb = db(tloop)
-  let tph = 180/pi*cph(tloop)
-  meas ac ugf when tdb=0 fall=1
-  meas ac phase_at find tph at=$&ugf
-  let pm = 180 + phase_at
-  echo "phase_margin_deg = $&pm"
-  echo "ugf_hz = $&ugf"
+  * A collapsed-rail solution is no hold state, so nothing is printed for it
+  let in_hold = 0
+  if rail_v > 3.5
+    if rail_v < 5.5
+      let in_hold = 1
+    end
+  end
+  if in_hold > 0
+    ac dec 40 1 1g
+
+    * Middlebrook's combination of the voltage and current return ratios
+    let tv = -v(GDV)/v(GLV)
+    let ix = -v.xcurrent.vprobe#branch
+    let iy = 1 + v.xcurrent.vprobe#branch
+    let ti = ix/iy
+    let tloop = (tv*ti - 1)/(tv + ti + 2)
+    let tdb = db(tloop)
+    let tph = 180/pi*cph(tloop)
+    meas ac ugf when tdb=0 fall=1
+    meas ac phase_at find tph at=$&ugf
+    let pm = 180 + phase_at
+    echo "phase_margin_deg = $&pm"
+    echo "ugf_hz = $&ugf"
+  else
+    echo "no hold state at $current A"
+  end
 end
 .endc
 .end

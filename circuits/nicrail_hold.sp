@@ -94,6 +94,6 @@ XRs    SL   VSS VSS rppd       w=1u   l=7.5u           $ 2 kohm, sink limit
 * ---------------------------------------------------------------------------
 * Miller compensation
 * ---------------------------------------------------------------------------
-XCc    VDD GATE cap_cmim w=82u  l=82u                  $ 10 pF, Miller ratio 0.53 with Cgd
+XCc    VDD GATE cap_cmim w=103u l=103u                 $ 16 pF, 75 deg at 1 A, slow_hot
 
 .ends nicrail_hold

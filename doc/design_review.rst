@@ -34,7 +34,7 @@ circuits, and the run that covers it with its result.
      - Kelvin lines VDD_SENSE and VSS_SENSE from the ports to the hold
        block, which carry the divider current only.
      - zap at every corner prints the first and hold-phase peaks apart:
-       first peak 2.45 to 2.68 V, hold phase 1.78 to 1.94 V. The zap on
+       first peak 2.23 to 2.43 V, hold phase 1.76 to 1.94 V. The zap on
        the mismatch sample with the highest hold level is not run yet and
        is listed.
    * - DR2
@@ -65,9 +65,9 @@ circuits, and the run that covers it with its result.
        too late for 100 pF of decoupling.
      - medium
      - Zaps start unpowered with every node at zero. The Miller capacitor
-       of 10 pF with the clamp's 3.1 pF of Cgd gives a Miller ratio of
-       0.53.
-     - zap: first rail peak 2.49 V at slow_cold and 2.68 V at slow_hot.
+       of 16 pF with the clamp's 3.1 pF of Cgd gives a Miller ratio of
+       0.62.
+     - zap: first rail peak 2.26 V at slow_cold and 2.43 V at slow_hot.
        Without the Miller capacitor (outside CI): 3.48 V and 3.84 V, pad
        5.61 V and 5.83 V. test_hbm_into_short: 1.26 A, 4.97 ns rise,
        150 ns decay, with 4.0 uH (3.4 uH gave 4.3 ns).
@@ -86,14 +86,15 @@ circuits, and the run that covers it with its result.
      - The gate-keyed sink Ms is on whenever the rail is below the hold
        level, limited near 0.3 mA, and costs nothing with the gate low.
      - bounce: 5.7 uA worst, ramp: 4.3 uA worst (fast_hot). standby:
-       1.26 uA at tt.
+       1.26 uA at tt. At slow_cold the sink cannot turn on below a rail of
+       about 0.85 V, which leaves a collapsed-rail state (see DR11).
    * - DR7
      - The 4 kV budget contradicted the 2 kV clamp budget.
      - low
      - Clamp of 16000 um, 1.79 V at 2.67 A at tt and 2.06 V at slow_hot
        with the gate at the drain.
      - clamp_iv block testbench as stated. zap4k: 3.0 to 3.3 V at tt and
-       the slow corners, 6.36 V at fast_hot, so the stretch row is missed.
+       the slow corners, 7.35 V at fast_hot, so the stretch row is missed.
    * - DR8
      - A MOS gate as the 2 pF pad load would distort by itself.
      - low
@@ -114,9 +115,10 @@ circuits, and the run that covers it with its result.
      - The zap, zap_pairs and stability testbenches take the decoupling
        as a parameter, and own rows run them with none and with 1 nF, the
        stated maximum.
-     - zap with 0 and 1 nF: rail 2.24 to 2.48 V. zap_pairs with 0 and
-       1 nF: pad 5.61 V worst. Stability with 0 and 1 nF is not measured
-       at every point and is listed.
+     - zap with 0 and 1 nF: rail 2.05 to 2.41 V. zap_pairs with 0 and
+       1 nF: pad 5.61 V worst. Stability with 0 and 1 nF: 83 deg or more
+       where a crossing and a hold state exist, but several points give
+       no value, so the row is listed.
    * - DR11
      - No testbench fired the trigger under power. A 3.6 V step in 20 ns
        from a regulator limited to 100 mA fires it, the clamp pulls the
@@ -125,5 +127,7 @@ circuits, and the run that covers it with its result.
      - The step testbench fires the trigger from a stiff and a limited
        supply. Ms is driven from the rail through UV, so it works at a
        collapsed rail.
-     - step: stiff supply 3.5 uA worst. Limited supply 58.6 uA at tt and
-       the full 100 mA at slow_cold, so the row is unmet and listed.
+     - step: stiff supply 8.0 uA worst (slow_cold). With the limited
+       supply the clamp stays on at the full 100 mA at tt and slow_cold,
+       so the row is unmet and listed. The stability testbench finds the
+       same collapsed-rail states at slow_cold.

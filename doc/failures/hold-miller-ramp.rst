@@ -15,5 +15,7 @@ holds the gate, so the clamp turns on and pulls the rail down.
 Fix
 ---
 
-Cc was cut to 10 pF, which still gives a Miller ratio of 0.53, and Ms now
-stays on whenever the rail is below the hold level, not only below 2 V.
+Cc was cut to 10 pF, and Ms now stays on whenever the rail is below the
+hold level, not only below 2 V. Cc was later raised to 16 pF for the
+margin at 1 A (see the note on the hold margin), and the ramp row is still
+met at 4.3 uA (fast_hot).

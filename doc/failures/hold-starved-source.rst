@@ -18,6 +18,18 @@ the rail rises at several volts a microsecond.
 Fix
 ---
 
-Open. Scratch runs that boost the tail from the source side, or release
-the sink sooner, fixed the overshoot but broke the ramp and bounce rows.
-The rows it touches are listed in signoff/pending.
+Open. The attempts so far, each on scratch copies of the schematic:
+
+1. A source-side bias boost, a mirror of the source current back into the
+   tail line: start-up peak 7.1 V at tt, but the margin at 100 mA fell to
+   19 deg and the limited step stayed at 86 uA.
+2. A sooner release of the sink, with a stronger source-side pull-down on
+   UV (100 times) and a smaller UV capacitor: start-up peak 4.8 V at tt
+   and 5.4 V at slow_cold, but the clamp stayed on after the 3.6 V ramp
+   (2.9 mA at tt) and after the bounce.
+3. A boost switched by UV: hold level 4.24 V and margins near 120 deg at
+   1 to 100 mA, but the start-up stuck at 1.2 V and the bounce left 107 uA.
+
+The rows it touches are listed in signoff/pending. A detector whose
+reference runs at a higher current while the gate or the rail is high, so
+that it settles in tens of nanoseconds, is the next design step.

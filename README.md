@@ -43,15 +43,17 @@ bench named beside it. No block has a layout yet, so no figure is extracted.
 |---|---|---|---|---|---|
 | Pad peak, 2 kV, four pad zaps, tt | < 6.0 V | 5.50 V | tt | zap_pairs | met |
 | Pad peak, 2 kV, four pad zaps | < 6.0 V | 5.61 V | slow_cold | zap_pairs | met (own stand-in row) |
-| Rail peak, positive 2 kV to VSS | < 5.0 V | 2.68 V | slow_hot | zap | met (own stand-in row) |
+| Rail peak, positive 2 kV to VSS | < 5.0 V | 2.43 V | slow_hot | zap | met (own stand-in row) |
 | Pad peak, positive 2 kV to VSS | < 6.0 V | 5.61 V | slow_cold | zap | met (own stand-in row) |
 | Clamp gate rebounds | 0 | 0 | all | zap | met (own stand-in row) |
-| Rail peak, 4 kV (stretch) | < 5.5 V | 6.36 V | fast_hot | zap4k | missed |
+| Rail peak, 4 kV (stretch) | < 5.5 V | 7.35 V | fast_hot | zap4k | missed |
 | Rail at 1 mA | 3.8 to 4.6 V | 3.99 to 4.36 V | tt, 30 samples | hold | met |
-| Hold loop phase margin | > 60 deg | 36 deg at 1 A | slow_hot | stability | unmet |
-| Start-up hold level | 3.8 to 4.6 V | 4.215 V | tt, slow_cold | startup | slow_hot run fails |
+| Hold loop phase margin | > 60 deg | 83 deg where measured, no hold state at 1 A (tt) and at slow_cold | slow_hot | stability | unmet |
+| Start-up hold level | 3.8 to 4.6 V | 4.174 V | slow_hot | startup | met (own stand-in row) |
+| Start-up rail peak | < 5.0 V | 9.56 V | tt | startup | missed (own row) |
 | Clamp current after 1 us ramp | < 20 uA | 4.3 uA | fast_hot | ramp | met |
 | Clamp current after 2 V bounce | < 20 uA | 5.7 uA | fast_hot | bounce | met |
+| Clamp current after a 20 ns step, stiff and 100 mA limited | < 20 uA | 100 mA limited | tt, slow_cold | step | missed (own row) |
 | THD, 3.0 and 3.6 V | < -72 dBc | -80.0 dBc | slow_hot, 3.6 V | thd | met |
 | Pad leakage at 125 C | < 50 nA | 43.6 nA | fast_hot | leakage | met |
 | Standby current, 3.3 V, 27 C | < 4 uA | 1.26 uA | tt | standby | met |
