@@ -129,5 +129,6 @@ circuits, and the run that covers it with its result.
        collapsed rail.
      - step: stiff supply 8.0 uA worst (slow_cold). With the limited
        supply the clamp stays on at the full 100 mA at tt and slow_cold,
-       so the row is unmet and listed. The stability testbench finds the
-       same collapsed-rail states at slow_cold.
+       so the row is unmet and listed after three recorded attempts. The
+       stability testbench finds the same collapsed-rail states at
+       slow_cold.
