@@ -1,7 +1,7 @@
 Starved hold source
 ===================
 
-On the start-up testbench the rail overshoots to about 9.4 V at tt before
+On the start-up testbench the rail overshoots to 8.5 to 9.6 V before
 it settles at the hold level of 4.215 V, the slow_hot run stops with a
 time step too small, and the gate release with 1 A forced ends at 5.49 V
 (startup and hold_loop testbenches, schematic). This failure is not
@@ -29,6 +29,9 @@ Open. The attempts so far, each on scratch copies of the schematic:
    (2.9 mA at tt) and after the bounce.
 3. A boost switched by UV: hold level 4.24 V and margins near 120 deg at
    1 to 100 mA, but the start-up stuck at 1.2 V and the bounce left 107 uA.
+4. Four times the standby bias of the whole detector: start-up peak 5.8 to
+   7.6 V, still over 5.0 V, standby 2.68 uA at tt, and the clamp left at
+   313 uA after the upward bounce at slow_cold.
 
 The rows it touches are listed in signoff/pending. A detector whose
 reference runs at a higher current while the gate or the rail is high, so
