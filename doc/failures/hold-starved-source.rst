@@ -1,10 +1,10 @@
 Starved hold source
 ===================
 
-On the start-up testbench the rail overshoots to 8.5 to 9.6 V before
-it settles at the hold level of 4.215 V, the slow_hot run stops with a
-time step too small, and the gate release with 1 A forced ends at 5.49 V
-(startup and hold_loop testbenches, schematic). This failure is not
+On the start-up testbench the rail overshoots to 8.5 to 9.6 V before it
+settles at the hold level of 4.17 to 4.22 V, and the gate release with 1 A
+forced ends at 5.49 V at tt (startup and hold_loop testbenches,
+schematic). This failure is not
 mended yet.
 
 Cause
