@@ -54,11 +54,13 @@ def read_wrdata(path, columns):
 # Harmonic distortion
 # ---------------------------------------------------------------------------
 
-def thd_dbc(time, signal, frequency, harmonics=10):
-    """THD in dBc of a uniformly sampled signal over whole periods.
+def coherent_spectrum(time, signal, frequency, harmonics=10):
+    """Magnitude spectrum of a uniformly sampled signal over whole periods.
 
     The last whole number of periods in the record is taken, so a coherent
-    rectangular-window FFT puts every harmonic on its own bin.
+    rectangular-window FFT puts every harmonic on its own bin. Returns the
+    bin frequencies in harmonic orders, up to `harmonics`, and their
+    magnitudes relative to the fundamental.
     """
     if frequency <= 0:
         raise MeasureError("frequency must be positive")
@@ -78,10 +80,18 @@ def thd_dbc(time, signal, frequency, harmonics=10):
     fundamental = spectrum[periods]
     if fundamental <= 0:
         raise MeasureError("no fundamental in the record")
-    power = sum(spectrum[periods * order] ** 2 for order in range(2, harmonics + 1))
+    bins = periods * harmonics + 1
+    return numpy.arange(bins) / periods, spectrum[:bins] / fundamental
+
+
+def thd_dbc(time, signal, frequency, harmonics=10):
+    """THD in dBc of a uniformly sampled signal over whole periods."""
+    orders, levels = coherent_spectrum(time, signal, frequency, harmonics)
+    periods = int(round(1.0 / orders[1]))
+    power = sum(levels[periods * order] ** 2 for order in range(2, harmonics + 1))
     if power <= 0:
         return -math.inf
-    return 10.0 * math.log10(power / fundamental ** 2)
+    return 10.0 * math.log10(power)
 
 
 # ---------------------------------------------------------------------------

@@ -83,7 +83,7 @@ XMn4o  GATE D4 VSS VSS sg13_hv_nmos w=40u l=2u ng=10   $ 10x sink, 0.15 mA limit
 * about 2 V and the source side conducts. The sink works at a collapsed
 * rail, where the transconductor has no headroom, holds the gate low in
 * normal operation, and costs nothing while the gate is low. Rs limits it
-* near 0.3 mA, which keeps the rail slope through Cc below 30 V/us.
+* near 0.3 mA, which keeps the rail slope through Cc near 16 V/us.
 XRuv   VDD  UV  VSS rhigh      w=0.5u l=6200u          $ 20 Mohm pull-up
 XCuv   VDD  UV      cap_cmim   w=20u  l=20u            $ 0.6 pF, UV follows rail steps
 XMuv   UV   T   UV2 VSS sg13_hv_nmos w=1u  l=4u        $ weak, releases UV above 2 V
@@ -94,6 +94,6 @@ XRs    SL   VSS VSS rppd       w=1u   l=7.5u           $ 2 kohm, sink limit
 * ---------------------------------------------------------------------------
 * Miller compensation
 * ---------------------------------------------------------------------------
-XCc    VDD GATE cap_cmim w=103u l=103u                 $ 16 pF, 75 deg at 1 A, slow_hot
+XCc    VDD GATE cap_cmim w=103u l=103u                 $ 16 pF, 83 deg at 1 A, slow_hot
 
 .ends nicrail_hold

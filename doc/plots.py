@@ -64,12 +64,9 @@ def plot_thd():
         path = os.path.join(folder, vdd_folder, "thd_pad.txt")
         time, (pad,) = measure.read_wrdata(path, 1)
         keep = time >= 20e-6 - 1e-12
-        window = pad[keep][:-1]
-        spectrum = numpy.abs(numpy.fft.rfft(window - window.mean()))
-        spectrum_dbc = 20 * numpy.log10(numpy.maximum(spectrum / spectrum[2], 1e-12))
-        orders = numpy.arange(len(spectrum)) / 2
-        keep = orders <= 10
-        axis.plot(orders[keep], spectrum_dbc[keep], marker=".", linewidth=0.8, label="VDD " + vdd_folder.split("_")[-1] + " V")
+        orders, levels = measure.coherent_spectrum(time[keep], pad[keep], 50e3)
+        levels_dbc = 20 * numpy.log10(numpy.maximum(levels, 1e-12))
+        axis.plot(orders, levels_dbc, marker=".", linewidth=0.8, label="VDD " + vdd_folder.split("_")[-1] + " V")
     axis.set_xlabel("harmonic of 50 kHz")
     axis.set_ylabel("level (dBc)")
     axis.set_ylim(-180, 5)
