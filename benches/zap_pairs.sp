@@ -48,9 +48,17 @@ meas tran peak_pos_vss max pad_a
 meas tran peak_neg_vss max pad_b
 meas tran peak_pos_vdd max pad_c
 meas tran peak_neg_vdd max pad_d
+meas tran hold_pos_vss max pad_a from=50n to=1u
+meas tran hold_neg_vss max pad_b from=50n to=1u
+meas tran hold_pos_vdd max pad_c from=50n to=1u
+meas tran hold_neg_vdd max pad_d from=50n to=1u
 echo "pad_peak_v = $&peak_pos_vss"
 echo "pad_peak_v = $&peak_neg_vss"
 echo "pad_peak_v = $&peak_pos_vdd"
 echo "pad_peak_v = $&peak_neg_vdd"
+echo "pad_hold_peak_v = $&hold_pos_vss"
+echo "pad_hold_peak_v = $&hold_neg_vss"
+echo "pad_hold_peak_v = $&hold_pos_vdd"
+echo "pad_hold_peak_v = $&hold_neg_vdd"
 .endc
 .end
