@@ -1,17 +1,10 @@
 * ---------------------------------------------------------------------------
 * trigger_ontime.sp    edge trigger on-time, ramp lag and re-fire
 * ---------------------------------------------------------------------------
-.include circuits/nicrail_trigger.sp
+.include circuits/nicrail.sp
 
-* ---------------------------------------------------------------------------
-* Clamp gate stand-in
-* ---------------------------------------------------------------------------
-* The 0.15 mA hold sink fades out below 50 mV, so the sink cannot pull GATE
-* under VSS while the run starts from zero.
-.subckt gate_load GATE VSS
-XCLOAD  GATE  VSS  cap_cmim w=121u l=121u
-BSINK   GATE  VSS  i = 0.15m*(1 - exp(-max(v(GATE, VSS), 0)/0.05))
-.ends gate_load
+* Each case drives the real next stage: the trigger sits in the rail clamp
+* core with the clamp gate, the hold block and its Miller capacitor.
 
 * ---------------------------------------------------------------------------
 * Test cases
@@ -19,49 +12,42 @@ BSINK   GATE  VSS  i = 0.15m*(1 - exp(-max(v(GATE, VSS), 0)/0.05))
 * rail step to 4.5 V from cold
 Vstep         STEP_SRC    0           pwl(0 0 1n 4.5)
 Rstep         STEP_SRC    VDD_STEP    1
-Xstep         VDD_STEP    0           GATE_STEP    nicrail_trigger
-Xload_step    GATE_STEP   0           gate_load
+Xstep         VDD_STEP    0           GATE_STEP GATE_STEP    nicrail_core
 
 * zap-like rail rise at 0.5 V/ns from cold
 Vzap          ZAP_SRC     0           pwl(0 0 9n 4.5)
 Rzap          ZAP_SRC     VDD_ZAP     1
-Xzap          VDD_ZAP     0           GATE_ZAP     nicrail_trigger
-Xload_zap     GATE_ZAP    0           gate_load
+Xzap          VDD_ZAP     0           GATE_ZAP GATE_ZAP     nicrail_core
 
 * supply ramp in 1 us
 Vramp         RAMP_SRC    0           pwl(0 0 1u {vdd})
 Rramp         RAMP_SRC    VDD_RAMP    1
-Xramp         VDD_RAMP    0           GATE_RAMP    nicrail_trigger
-Xload_ramp    GATE_RAMP   0           gate_load
+Xramp         VDD_RAMP    0           GATE_RAMP GATE_RAMP    nicrail_core
 
 * climb after time-out
 * The rail rests at 2.5 V until the detector has settled, then climbs at
 * 20 V/us, which gives the largest detector lag for this climb.
 Vclimb        CLIMB_SRC   0           pwl(0 0 1n 4.5 300n 4.5 305n 2.5 800n 2.5 900n 4.5)
 Rclimb        CLIMB_SRC   VDD_CLIMB   1
-Xclimb        VDD_CLIMB   0           GATE_CLIMB   nicrail_trigger
-Xload_climb   GATE_CLIMB  0           gate_load
+Xclimb        VDD_CLIMB   0           GATE_CLIMB GATE_CLIMB   nicrail_core
 
 * fast supply step in 20 ns
 Vfast         FAST_SRC    0           pwl(0 0 20n 3.6)
 Rfast         FAST_SRC    VDD_FAST    1
-Xfast         VDD_FAST    0           GATE_FAST    nicrail_trigger
-Xload_fast    GATE_FAST   0           gate_load
+Xfast         VDD_FAST    0           GATE_FAST GATE_FAST    nicrail_core
 
 * VSS bounce of +2 V and -2 V, 2 ns, at 3.6 V
 Vup_sup       UP_SRC      0           pwl(0 0 1u 3.6)
 Rup_sup       UP_SRC      VDD_UP      1
 Vup_vss       UP_VSS_SRC  0           pwl(0 0 2u 0 2.001u 2 2.002u 0)
 Rup_vss       UP_VSS_SRC  VSS_UP      1
-Xup           VDD_UP      VSS_UP      GATE_UP      nicrail_trigger
-Xload_up      GATE_UP     VSS_UP      gate_load
+Xup           VDD_UP      VSS_UP      GATE_UP GATE_UP      nicrail_core
 
 Vdown_sup     DOWN_SRC    0           pwl(0 0 1u 3.6)
 Rdown_sup     DOWN_SRC    VDD_DOWN    1
 Vdown_vss     DOWN_VSS_SRC 0          pwl(0 0 2u 0 2.001u -2 2.002u 0)
 Rdown_vss     DOWN_VSS_SRC VSS_DOWN   1
-Xdown         VDD_DOWN    VSS_DOWN    GATE_DOWN    nicrail_trigger
-Xload_down    GATE_DOWN   VSS_DOWN    gate_load
+Xdown         VDD_DOWN    VSS_DOWN    GATE_DOWN GATE_DOWN    nicrail_core
 
 .tran 0.1n 3u uic
 
@@ -73,8 +59,8 @@ set num_threads=1
 run
 
 * on-time and gate rise
-meas tran t_release when v(xstep.stage2) = 'v(vdd_step)/2' rise=1 td=2n
-meas tran t_gate    when v(gate_step) = 2.5 rise=1
+meas tran t_release when v(xstep.xtrigger.stage2) = 'v(vdd_step)/2' rise=1 td=2n
+meas tran t_gate    when v(gate_step) = 1.0 rise=1
 let on_time_ns   = t_release*1e9
 let gate_rise_ns = t_gate*1e9
 echo "on_time_ns = $&on_time_ns"
@@ -87,7 +73,7 @@ let gate_at_4v = gate_level
 echo "gate_at_4v = $&gate_at_4v"
 
 * supply ramp
-let ramp_lag = v(vdd_ramp) - v(xramp.detect)
+let ramp_lag = v(vdd_ramp) - v(xramp.xtrigger.detect)
 meas tran lag_peak  max ramp_lag from=0 to=1u
 meas tran ramp_gate max v(gate_ramp)
 let rc_lag_v = lag_peak
@@ -104,8 +90,8 @@ let standby_ua = -ramp_supply*1e6
 echo "standby_ua = $&standby_ua"
 
 * driver turn-ons after the first time-out
-meas tran t_timeout when v(xclimb.stage2) = 'v(vdd_climb)/2' rise=1 td=2n
-let drive = v(vdd_climb)/2 - v(xclimb.stage2)
+meas tran t_timeout when v(xclimb.xtrigger.stage2) = 'v(vdd_climb)/2' rise=1 td=2n
+let drive = v(vdd_climb)/2 - v(xclimb.xtrigger.stage2)
 let refires = 0
 let n = length(time)
 let k = 1

@@ -24,6 +24,12 @@ XMN2   LOWER   DETECT VSS    VSS  sg13_hv_nmos w=4u   l=0.45u ng=1   $ matches X
 XMPF   VSS     STAGE1 UPPER  VDD  sg13_hv_pmos w=8u   l=0.4u  ng=1   $ falling trip near 0.35 VDD
 XMNF   VDD     STAGE1 LOWER  VSS  sg13_hv_nmos w=4u   l=0.45u ng=1   $ rising trip near 0.6 VDD
 
+* STAGE1 leak
+* Below a 0.7 V rail the stack cannot pull STAGE1 down, and the charge
+* left from a firing pulse would hold the driver on. The leak lets STAGE1
+* fall within a few microseconds, and costs nothing while STAGE1 is low.
+XRLEAK STAGE1  VSS    VSS    rhigh    w=0.5u l=620u              $ 2 Mohm, small area keeps STAGE1 fast
+
 * ---------------------------------------------------------------------------
 * Predriver
 * ---------------------------------------------------------------------------
