@@ -85,9 +85,9 @@ XR4    S4   VSS VSS rppd       w=1u   l=37u            $ 10 kohm, caps the sink 
 * Release sink
 * ---------------------------------------------------------------------------
 * HOLD rises once four times the source side exceeds a quarter of the sink
-* side, so it is firmly high at balance, and the inverter then turns Ms off. Below the trip UV is a logic high at the
-* rail itself, so Ms clears the gate at a collapsed rail of 0.7 V with no
-* lagging node. Mlim caps Ms near 0.17 mA, which sets the rail slope
+* side, so it is firmly high at balance, and the inverter then turns Ms
+* off. Below the trip UV is a logic high at the rail itself, so Ms clears
+* the gate at a collapsed rail of 0.7 V with no lagging node. Mlim caps Ms near 0.17 mA, which sets the rail slope
 * through the Miller capacitance to 7 to 9 V/us.
 XMhf   HOLD P3  VDD VDD sg13_hv_pmos w=16u l=2u        $ four times the source side
 XMhs   HOLD D4  VSS VSS sg13_hv_nmos w=1u  l=2u        $ a quarter of the sink side against the flag
