@@ -37,7 +37,7 @@ XQb8   VSS_SENSE VSS_SENSE E pnpMPA a=2p p=6u          $ unit emitter, 8 of 8
 * XCb adds C dV/dt to the standby current while the rail rises, so the
 * loop is fast when the rail crosses the trip on a ramp.
 XRb    VDD  NB  VSS rhigh      w=0.5u l=4216u          $ 13.6 Mohm, about 0.2 uA at 3.3 V
-XCb    VDD  NB      cap_cmim   w=47u  l=47u            $ 2.2 pF, 14 uA at 6.5 V/us
+XCb    VDD  NB      cap_cmim   w=58u  l=58u            $ 3.3 pF, 21 uA at 6.5 V/us
 XMnb   NB  NB  VSS VSS sg13_hv_nmos w=2u   l=4u        $ long, low mismatch
 XMnbo  PB  NB  VSS VSS sg13_hv_nmos w=2u   l=4u        $ 1:1 into the tail line
 XMpb   PB  PB  VDD VDD sg13_hv_pmos w=4u   l=2u        $ tail line reference
@@ -77,6 +77,7 @@ XMn4   D4 D4 VSS VSS sg13_hv_nmos w=4u  l=2u           $ sink side mirror
 XMn3o  P3 D3 P3E VSS sg13_hv_nmos w=4u  l=2u           $ 1:1 turn
 XMen   P3E X VSS VSS sg13_hv_nmos w=4u  l=1u           $ source enable
 XMp3   P3 P3 VDD VDD sg13_hv_pmos w=4u  l=2u           $ source reference
+XCp3   VDD P3 cap_cmim w=14u l=14u                     $ 0.3 pF, holds P3 against a VSS bounce on GATE
 XMp3o  GATE P3 VDD VDD sg13_hv_pmos w=40u l=2u ng=10   $ 10x source into GATE
 XMn4o  GATE D4 S4  VSS sg13_hv_nmos w=40u l=2u ng=10   $ 10x sink
 XR4    S4   VSS VSS rppd       w=1u   l=37u            $ 10 kohm, caps the sink near 70 uA
@@ -85,18 +86,24 @@ XR4    S4   VSS VSS rppd       w=1u   l=37u            $ 10 kohm, caps the sink 
 * Release sink
 * ---------------------------------------------------------------------------
 * HOLD rises once four times the source side exceeds a quarter of the sink
-* side, so it is firmly high at balance, and the inverter then turns Ms
-* off. Below the trip UV is a logic high at the rail itself, so Ms clears
-* the gate at a collapsed rail of 0.7 V with no lagging node. Mlim caps Ms near 0.17 mA, which sets the rail slope
-* through the Miller capacitance to 7 to 9 V/us.
+* side, so it is firmly high at balance. Two long inverters square it up
+* before the UV stage, because a flag left halfway after a VSS bounce
+* would draw shoot-through in the UV stage. Below the trip UV is a logic
+* high at the rail itself, so Ms clears the gate at a collapsed rail of
+* 0.7 V with no lagging node. Mlim caps Ms near 0.18 mA, which sets the
+* rail slope through the Miller capacitance to 7 to 9 V/us.
 XMhf   HOLD P3  VDD VDD sg13_hv_pmos w=16u l=2u        $ four times the source side
 XMhs   HOLD D4  VSS VSS sg13_hv_nmos w=1u  l=2u        $ a quarter of the sink side against the flag
 XRhf   HOLD VSS VSS rhigh      w=0.5u l=1550u          $ 5 Mohm, flag low with no bias
-XMup   UV   HOLD VDD VDD sg13_hv_pmos w=2u  l=1u       $ UV to the rail below the trip
-XMdn   UV   HOLD VSS VSS sg13_hv_nmos w=2u  l=0.5u     $ Ms off above the trip
+XMip   HOLDN HOLD  VDD VDD sg13_hv_pmos w=0.5u l=4u    $ long, little shoot-through
+XMin   HOLDN HOLD  VSS VSS sg13_hv_nmos w=0.5u l=4u    $ long, little shoot-through
+XMbp   HOLDB HOLDN VDD VDD sg13_hv_pmos w=1u   l=2u    $ second stage, sharp edge into UV
+XMbn   HOLDB HOLDN VSS VSS sg13_hv_nmos w=1u   l=2u    $ second stage, sharp edge into UV
+XMup   UV   HOLDB VDD VDD sg13_hv_pmos w=2u  l=1u      $ UV to the rail below the trip
+XMdn   UV   HOLDB VSS VSS sg13_hv_nmos w=2u  l=0.5u    $ Ms off above the trip
 XMs    GATE UV  SL  VSS sg13_hv_nmos w=100u l=0.45u ng=10 $ full drive at a 0.7 V rail
-XRs    SL   VSS VSS rppd       w=1u   l=15.5u          $ 4.3 kohm, sets the limit
-XMlim  UV   SL  VSS VSS sg13_hv_nmos w=10u l=0.5u      $ holds SL near Vgs, 0.17 mA
+XRs    SL   VSS VSS rppd       w=1u   l=14.3u          $ 4.0 kohm, sets the limit
+XMlim  UV   SL  VSS VSS sg13_hv_nmos w=10u l=0.5u      $ holds SL near Vgs, 0.18 mA
 
 * ---------------------------------------------------------------------------
 * Miller compensation
