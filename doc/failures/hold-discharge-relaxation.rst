@@ -17,3 +17,5 @@ Fix
 
 Ms has a 2 kohm source resistor, which limits its current near 0.3 mA and
 the rail slope through Cc to about 25 V/us.
+
+The release sink was later redrawn with a sense-transistor current limit near 0.18 mA (see the note on the clamp held on at a collapsed rail).

@@ -19,3 +19,5 @@ XCsh was raised to 11.5 pF, which matches the small-signal ratio of
 0.079 at the trip, and the tap T got its own matched pair of capacitors.
 X now follows a step at once, and the detector reads the right side
 within about 0.1 us.
+
+The divider was later redrawn for a trip near 1.05 V at X, and XCsh is 5.6 pF for the new small-signal ratio of 0.21.

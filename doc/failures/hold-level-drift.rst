@@ -17,3 +17,5 @@ Fix
 R2 was lowered to 0.5 Mohm and the divider gain raised, which brought the
 block's drift to about 0.3 mV/K. rhigh replaced rppd in the megohm
 resistors, whose parasitic capacitance had put poles near 100 kHz.
+
+The detector was later redrawn with 2 Mohm branch feeds (see the note on the hold detector with no sign below the trip).

@@ -18,3 +18,5 @@ Fix
 UV is now pulled down only through Muv and Muv2 in series, that is when
 the rail is above about 2 V and the source side of the transconductor
 conducts. T follows the rail through its own capacitors.
+
+UV was later made the output of a logic stage driven by the release flag (see the note on the clamp held on at a collapsed rail).

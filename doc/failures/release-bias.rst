@@ -1,0 +1,37 @@
+Release current at slow_hot
+===========================
+
+One microsecond after the 0 to 3.6 V step from the 100 mA limited
+supply, the supply still draws 27 uA at slow_hot, against the 20 uA limit
+for the clamp current, while the clamp gate is already at 0.02 V (step
+testbench, schematic). The other corners meet the limit.
+
+Cause
+-----
+
+The release climbs at 7 to 9 V/us, and the rail-slope boost capacitor
+pumps the bias node well above its standby level. The node then empties
+only through its subthreshold diode, so the tails and mirrors of the
+hold block carry tens of microamperes for about a microsecond after the
+rail stops. The figure is the whole supply current, which bounds the
+clamp current from above.
+
+Fix
+---
+
+Open. The attempts so far, each on scratch copies of the schematic:
+
+1. The release limit resistor at 6, 5, 4.3 and 4.0 kohm, which leaves the
+   bias more time to settle: with 4.3 kohm and a 2.2 pF boost the step
+   met its limit at every corner (19.6 uA at slow_hot), but that version
+   drew up to 94 uA after the VSS bounce. Once P3 was held against the
+   bounce, the zap and the start-up needed the 3.3 pF boost, and the step
+   at slow_hot rose to 23 to 27 uA.
+2. A release flag compared against the sink side: 25 uA at slow_hot, and
+   the zap rail rose to 5.03 V at tt.
+3. The boost moved to its own node, emptied by 50 kohm and acting only
+   above about 3.6 V/us: the step became worse (101 uA) and the start-up
+   peak rose to 5.5 to 6.7 V.
+
+A boost that is cut off once the release flag is low, or a bias node
+emptied by a switched discharge, is the next design step.
