@@ -7,7 +7,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test zap signoff sim plots clean
+.PHONY: all venv test zap signoff sim plots crossings clean
 
 all: test
 
@@ -40,6 +40,21 @@ sim: venv
 
 signoff: venv
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# ---------------------------------------------------------------------------
+
+CROSSINGS := crossings/nicrail_crossings.toml
+CROSSING_CORNERS := slow_cold fast_hot_low fast_wcs_passives slow_bcs_passives
+CROSSING_BENCHES := steer_vf clamp_iv trigger_ontime hold_settle
+
+crossings: venv
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
 
 # ---------------------------------------------------------------------------
 # Datasheet plots

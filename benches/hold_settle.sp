@@ -20,7 +20,7 @@ meas tran t_step when v(vdd)=4.4 rise=1 from=20u
 meas tran t_flag when v(xhold.hold)='v(vdd)/2' rise=1 from=20u
 meas tran t_source when v(gate)=0.3 rise=1 from=20u
 let detector_settle_ns = (t_flag - t_step) * 1e9
-let gate_rise_ns = (t_source - t_step) * 1e9
+let gate_rise_ns = (t_source - 20u) * 1e9
 echo "detector_settle_ns = $&detector_settle_ns"
 echo "gate_rise_ns = $&gate_rise_ns"
 .endc

@@ -91,7 +91,7 @@ XR4    S4   VSS VSS rppd       w=1u   l=37u            $ 10 kohm, caps the sink 
 * would draw shoot-through in the UV stage. Below the trip UV is a logic
 * high at the rail itself, so Ms clears the gate at a collapsed rail of
 * 0.7 V with no lagging node. Mlim caps Ms near 0.18 mA, which sets the
-* rail slope through the Miller capacitance to 7 to 9 V/us.
+* rail slope through the Miller capacitance to 8 to 10 V/us.
 XMhf   HOLD P3  VDD VDD sg13_hv_pmos w=16u l=2u        $ four times the source side
 XMhs   HOLD D4  VSS VSS sg13_hv_nmos w=1u  l=2u        $ a quarter of the sink side against the flag
 XRhf   HOLD VSS VSS rhigh      w=0.5u l=1550u          $ 5 Mohm, flag low with no bias
@@ -108,6 +108,8 @@ XMlim  UV   SL  VSS VSS sg13_hv_nmos w=10u l=0.5u      $ holds SL near Vgs, 0.18
 * ---------------------------------------------------------------------------
 * Miller compensation
 * ---------------------------------------------------------------------------
-XCc    VDD GATE cap_cmim w=103u l=103u                 $ 16 pF
+* Two halves, because one MIM may not exceed 5625 um2.
+XCc1   VDD GATE cap_cmim w=72.83u l=72.83u             $ 8 pF, half of 16 pF
+XCc2   VDD GATE cap_cmim w=72.83u l=72.83u             $ 8 pF, half of 16 pF
 
 .ends nicrail_hold

@@ -6,14 +6,17 @@ nicrail design review record
 ========
 
 The plan was reviewed against the specification before the first circuit
-was drawn, and a second review added two cases later. Every finding below
-was worked again on the first-cut schematic. The figures come from the
-schematic at the named corner, from ``signoff run signoff/nicrail.toml``
-unless a block testbench or an outside-CI run is named. No layout exists
-yet, so no figure is extracted.
+was drawn, and a second review added two cases later. The first cut was
+then reviewed as a whole circuit (DR12 to DR18), and the repair plan once
+more before work on it (DR19 to DR23). Every finding below was worked
+again on the current schematic. Unless a block testbench or an
+outside-CI run is named, a figure comes from the schematic in the
+``signoff run signoff/nicrail.toml`` of the hold redesign, worst over the
+four corners. Figures from the extracted cells are given where a row
+names them.
 
-2. Findings
-===========
+2. Findings of the plan
+=======================
 
 The table gives each finding, its severity, the fix that is in the
 circuits, and the run that covers it with its result.
@@ -34,9 +37,10 @@ circuits, and the run that covers it with its result.
      - Kelvin lines VDD_SENSE and VSS_SENSE from the ports to the hold
        block, which carry the divider current only.
      - zap at every corner prints the first and hold-phase peaks apart:
-       first peak 2.23 to 2.43 V, hold phase 1.76 to 1.94 V. The zap on
-       the mismatch sample with the highest hold level is not run yet and
-       is listed.
+       first peak 2.29 to 2.50 V, hold phase 4.29 to 4.86 V, pad in the
+       hold phase 4.99 to 5.82 V. zap_rail_peak_mismatch runs the zap on
+       all 30 fixed-seed mismatch samples at tt, which include those with
+       the highest and the lowest hold level: 4.44 to 4.89 V.
    * - DR2
      - The plan took the junction knee to be set per finger and expected
        1.25 V of steering drop at 1.33 A.
@@ -45,21 +49,20 @@ circuits, and the run that covers it with its result.
        device and adds a junction-side resistance of 5000 l over w, so the
        1.25 V budget is out of reach inside the leakage limit. The
        steering uses single 10 um fingers with source and drain on the
-       pad, and the clamp was doubled to 16000 um to keep the rail low.
-     - steer_vf block testbench, tt: PMOS 3.50 to 3.69 V and NMOS 1.83 to
-       2.03 V at 1.33 A over -40 to 125 C. zap_pairs: 5.61 V worst pad
-       peak (slow_cold). The run on the extracted netlist waits for the
-       layout.
+       pad, and the clamp is 16000 um to keep the rail low.
+     - steer_vf block testbench: PMOS 3.50 to 3.69 V and NMOS 1.83 to
+       2.03 V at 1.33 A over -40 to 125 C. zap_pairs: 5.82 V worst pad
+       peak (slow_cold).
    * - DR3
      - A fast rail climb after time-out re-fired the trigger.
      - high
-     - Gate-keyed sink limited by 2 kohm, and a Schmitt input stage in the
-       trigger whose falling trip sits near 0.35 of the rail.
-     - zap: 0 gate rebounds at every corner. trigger_ontime block
-       testbench: no re-fire at tt, slow_cold and fast_hot. The gate
-       release block test in hold_loop at tt shows one rebound with 1 A
-       forced, and the rail then settles at 5.49 V, so the loop does not
-       hold 1 A yet (listed with the stability row).
+     - Limited release sink, and a Schmitt input stage in the trigger
+       whose falling trip sits near 0.35 of the rail.
+     - zap_no_refire: 0 gate rebounds at every corner, the gate read
+       against VSS_CLAMP. Release slope 8.0 to 10.3 V/us between 2.6 and
+       3.6 V (zap testbench probe, outside CI), a little over the 9 V/us
+       budget at tt and fast_hot and far under the 25 V/us that re-fires
+       the detector.
    * - DR4
      - The HBM edge rises at 0.5 A/ns or more, so a clamp on at 1.5 ns is
        too late for 100 pF of decoupling.
@@ -67,68 +70,168 @@ circuits, and the run that covers it with its result.
      - Zaps start unpowered with every node at zero. The Miller capacitor
        of 16 pF with the clamp's 3.1 pF of Cgd gives a Miller ratio of
        0.62.
-     - zap: first rail peak 2.26 V at slow_cold and 2.43 V at slow_hot.
-       Without the Miller capacitor (outside CI): 3.48 V and 3.84 V, pad
-       5.61 V and 5.83 V. test_hbm_into_short: 1.26 A, 4.97 ns rise,
-       150 ns decay, with 4.0 uH (3.4 uH gave 4.3 ns).
+     - zap: first rail peak 2.32 V at slow_cold and 2.50 V at slow_hot.
+       The run without the Miller capacitor was made on the first cut
+       only (3.48 V and 3.84 V) and not repeated.
+       test_hbm_into_short: 1.26 A, 4.97 ns rise, 150 ns decay.
    * - DR5
      - With rhigh at fast_hot the trigger on-time fell under the hold
        settling time.
      - medium
      - rppd only, tau about 95 ns, and a rising trip near 0.6 of the rail.
-     - trigger_ontime block testbench: on-time 77.8 ns at fast_hot, lag
-       0.40 V on a 1 us ramp to 3.6 V at slow_cold. ramp: met at every
-       corner.
+     - trigger_ontime block testbench, now driving the clamp core as in
+       the macro: on-time 93.7 ns at fast_hot, 119.5 ns at tt and
+       150.5 ns at slow_cold, lag 0.34 V on a 1 us ramp to 3.0 V at
+       slow_cold, no firing on the ramp.
    * - DR6
      - A hold block at standby bias needs tens of microseconds to clear
        a false trigger.
      - medium
-     - The gate-keyed sink Ms is on whenever the rail is below the hold
-       level, limited near 0.3 mA, and costs nothing with the gate low.
-     - bounce: 5.7 uA worst, ramp: 4.3 uA worst (fast_hot). standby:
-       1.26 uA at tt. At slow_cold the sink cannot turn on below a rail of
-       about 0.85 V, which leaves a collapsed-rail state (see DR11).
+     - The release sink Ms is on whenever the rail is below the hold
+       level, limited near 0.18 mA, and draws nothing with the gate low.
+     - bounce: 7.9 uA worst, ramp: 9.7 uA worst (fast_hot). standby:
+       2.53 uA at tt.
    * - DR7
      - The 4 kV budget contradicted the 2 kV clamp budget.
      - low
      - Clamp of 16000 um, 1.79 V at 2.67 A at tt and 2.06 V at slow_hot
        with the gate at the drain.
-     - clamp_iv block testbench as stated. zap4k: 3.0 to 3.3 V at tt and
-       the slow corners, 7.35 V at fast_hot, so the stretch row is missed.
+     - clamp_iv block testbench as stated. zap4k (stretch): 4.31 to
+       4.82 V, met at every corner.
    * - DR8
      - A MOS gate as the 2 pF pad load would distort by itself.
      - low
      - The pad load is 2 pF of kit MIM.
-     - thd without the macro (outside CI, tt): -234 dBc. thd with the
-       macro: -80.0 dBc worst.
+     - thd without the macro (outside CI, first cut, tt): -234 dBc. thd
+       with the macro: -80.0 dBc worst.
    * - DR9
      - Four transients in one zap_pairs deck exceed a 60 s budget.
      - low
      - The four zaps run side by side in one transient.
-     - The whole ``signoff run`` takes 1 min 48 s on 8 cores.
+     - The whole ``signoff run signoff/nicrail.toml`` took 6 min on 4
+       pinned cores.
    * - DR10
      - Every zap and stability result assumed 100 pF of core decoupling,
-       which the requirements do not grant. A small core lets the rail run
-       up before the clamp conducts, and 1 nF lowers the second pole of
-       the hold loop.
+       which the requirements do not grant.
      - high
      - The zap, zap_pairs and stability testbenches take the decoupling
-       as a parameter, and own rows run them with none and with 1 nF, the
-       stated maximum.
-     - zap with 0 and 1 nF: rail 2.05 to 2.41 V. zap_pairs with 0 and
-       1 nF: pad 5.61 V worst. Stability with 0 and 1 nF: 83 deg or more
-       where a crossing and a hold state exist, but several points give
-       no value, so the row is listed.
+       as a parameter, and own rows run them with none and with 1 nF.
+     - zap with 0 and 1 nF: rail 4.88 V and pad 5.82 V worst. zap_pairs:
+       pad 5.82 V worst. Stability with 0 and 1 nF: 93.5 deg or more.
    * - DR11
      - No testbench fired the trigger under power. A 3.6 V step in 20 ns
-       from a regulator limited to 100 mA fires it, the clamp pulls the
-       rail to about 1 V, and the gate sink must still work there.
+       from a regulator limited to 100 mA collapses the rail to about 1 V.
      - high
      - The step testbench fires the trigger from a stiff and a limited
-       supply. Ms is driven from the rail through UV, so it works at a
-       collapsed rail.
-     - step: stiff supply 8.0 uA worst (slow_cold). With the limited
-       supply the clamp stays on at the full 100 mA at tt and slow_cold,
-       so the row is unmet and listed after three recorded attempts. The
-       stability testbench finds the same collapsed-rail states at
-       slow_cold.
+       supply. The release sink works at a collapsed rail.
+     - step: stiff 19.5 uA and limited 27.2 uA worst (slow_hot), the
+       limited case over the 20 uA limit and listed (DR13).
+
+3. Findings of the first cut
+============================
+
+The table gives each finding of the review of the first cut and of the
+repair plan, with the fix in the circuits and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run, and result
+   * - DR12
+     - The hold level was chosen by nodesets on 14 nodes and an
+       operating point, and slow_cold mismatch samples landed on other
+       states.
+     - high
+     - hold takes the level from a transient from zero. holding fires
+       the clamp with 1.33 A for 50 ns and holds 100 uA to 1 A, read
+       19 us later. The trigger's STAGE1 has a 2 Mohm leak, without which
+       slow_cold held a 0.65 V state.
+     - hold_level: 3.95 to 4.37 V over 30 samples. hold_level_corners:
+       4.07 to 4.21 V. holding_rail: 3.85 to 4.26 V at every current and
+       corner, so the fired and the unfired paths agree within 0.2 V at
+       1 mA.
+   * - DR13
+     - The gate sink followed a lagging node, stayed off at a collapsed
+       rail, and released abruptly at fast_hot.
+     - high
+     - UV is a logic high at the rail below the trip, Ms has the clamp's
+       own gate drive at a collapsed rail, and a sense transistor limits
+       it.
+     - step: met at tt, slow_cold and fast_hot (10.6 to 17.7 uA).
+       slow_hot gives 27.2 uA with the gate at 0.02 V, the hold bias still
+       decaying, and is listed with three recorded attempts.
+   * - DR14
+     - The standby bias collapsed on a rail ramp, and the start-up
+       overshot to 9.6 V.
+     - high
+     - rhigh bias resistor, a 3.3 pF rail-slope boost into the bias node,
+       and a source side that is off only below the trip.
+     - hold_startup_overshoot: 4.43 to 4.97 V. hold_detector_settling:
+       over its 30 ns limit at some corners and listed.
+   * - DR15
+     - stability printed nothing for a current with no hold state, and
+       swept only to 1 GHz.
+     - high
+     - The operating point has no nodeset, every current prints a margin,
+       0 where there is no hold state or no falling crossing, and the
+       sweep runs to 100 GHz.
+     - hold_stability: 102.5 to 116.8 deg. hold_stability_core_decoupling
+       with 0 and 1 nF: 93.5 to 123.5 deg.
+   * - DR16
+     - The locked zap, start-up and stability rows lacked their reasons,
+       and own rows stood in.
+     - medium
+     - The lock now carries the reasons, and the stand-in rows are gone.
+     - signoff run: the locked rows are judged directly.
+   * - DR17
+     - Block testbenches loaded their block with stand-ins.
+     - medium
+     - trigger_ontime drives the clamp core as in the macro, the false
+       trigger runs in step through the limited supply, which settles at
+       3.6 V at every temperature, and the hold block testbench is gone.
+     - trigger_ontime at tt, fast_hot and slow_cold (outside CI) as in
+       DR5.
+   * - DR18
+     - zap_no_refire read the gate against node 0.
+     - low
+     - The gate is read against VSS_CLAMP.
+     - zap_no_refire: 0 at every corner.
+   * - DR19
+     - A fast release let the rail reach the hold level with 0.4 A still
+       flowing, so the pad reached 6.24 V.
+     - high
+     - Release limit near 0.18 mA through 19 pF of Miller capacitance.
+     - zap: the rail reaches 3.9 V 436 to 587 ns into the discharge,
+       with 25 to 71 mA still flowing (zap testbench probe, outside CI),
+       so the pad end of the slope budget holds. Pad in the hold phase
+       5.82 V worst. zap_pairs prints the hold-phase pad peaks apart:
+       5.82 V worst.
+   * - DR20
+     - A holding point read at 5 us fails a correct design at 100 uA.
+     - medium
+     - holding reads each point 19 us after the pulse, more than 3 C V / I
+       at 100 uA with 100 pF.
+     - holding at every corner as in DR12.
+   * - DR21
+     - A forced current that only rises never fires the clamp.
+     - medium
+     - holding fires the clamp with 1.33 A for 50 ns and prints a rail of
+       0 where the clamp carried less than 0.5 A in the pulse.
+     - holding: clamp peak 1.45 to 1.49 A at every corner.
+   * - DR22
+     - A 10% agreement on the rail peak checks mostly the hold level.
+     - medium
+     - The model check is to print first-phase rail and pad errors too.
+     - Not built yet, listed with the model.
+   * - DR23
+     - The clamp's Vgs at 100 mA is 0.74 V at fast_hot.
+     - medium
+     - The release sink's gate sits at the rail itself below the trip, so
+       it has the clamp's own drive at any collapsed rail.
+     - step at every corner: the limited rail collapses to 0.79 V at
+       fast_hot and 0.98 V at slow_cold and is released as in DR13.

@@ -16,4 +16,4 @@ Fix
 ---
 
 The sink mirror has a 10 kohm source resistor, which caps it near 70 uA.
-The release slope is then set by the release sink alone, 7 to 9 V/us.
+The release slope is then set by the release sink alone, 8 to 10 V/us.

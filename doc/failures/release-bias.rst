@@ -9,7 +9,7 @@ testbench, schematic). The other corners meet the limit.
 Cause
 -----
 
-The release climbs at 7 to 9 V/us, and the rail-slope boost capacitor
+The release climbs at 8 to 10 V/us, and the rail-slope boost capacitor
 pumps the bias node well above its standby level. The node then empties
 only through its subthreshold diode, so the tails and mirrors of the
 hold block carry tens of microamperes for about a microsecond after the
