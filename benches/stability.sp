@@ -7,6 +7,12 @@ hold loop stability bench
 .param cdecap=100p
 .param idc=1m
 
+* Newton gets more iterations and a 1e12 ohm shunt on every node, because
+* the emitter nodes of the trip branches can leave the matrix singular on
+* the way to the operating point. The shunt carries 1 pA per volt against
+* 0.2 uA in each branch.
+.option itl1=1000 itl6=1000 rshunt=1e12
+
 * ---------------------------------------------------------------------------
 * Rail clamp core with its loop opened at the hold output
 * ---------------------------------------------------------------------------
