@@ -80,9 +80,10 @@ circuits, and the run that covers it with its result.
      - medium
      - rppd only, tau about 95 ns, and a rising trip near 0.6 of the rail.
      - trigger_ontime block testbench, now driving the clamp core as in
-       the macro: on-time 93.7 ns at fast_hot, 119.5 ns at tt and
-       150.5 ns at slow_cold, lag 0.34 V on a 1 us ramp to 3.0 V at
-       slow_cold, no firing on the ramp.
+       the macro (outside CI): on-time 92.6 ns at fast_hot, 113.4 ns at
+       tt and 136.1 ns at slow_cold, lag 0.34 V on a 1 us ramp to 3.0 V
+       at slow_cold, no firing on the ramp. The crossings of the ranges
+       give 92.6 to 136.1 ns (range crossings record).
    * - DR6
      - A hold block at standby bias needs tens of microseconds to clear
        a false trigger.

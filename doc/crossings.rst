@@ -1,0 +1,125 @@
+=========================
+nicrail range crossings
+=========================
+
+1. Runs
+=======
+
+Each block's shortest testbench was run once on the schematic, outside
+CI, at the crossings of the specified ranges that the four sign-off
+corners leave out. The corners are defined in
+``crossings/nicrail_crossings.toml``, and ``make crossings`` runs every
+bench at every corner, one after the other. Each run below was made with
+the command
+
+    signoff sim crossings/nicrail_crossings.toml BENCH --corner CORNER
+
+and trigger_ontime at tt and fast_hot with ``signoff/nicrail.toml`` for
+comparison. The table lists the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - res, cap, hbt
+   * - slow_cold
+     - ss
+     - 3.0 V
+     - -40 C
+     - wcs
+   * - fast_hot_low
+     - ff
+     - 3.0 V
+     - 125 C
+     - bcs
+   * - fast_wcs_passives
+     - ff
+     - 3.3 V
+     - 27 C
+     - wcs
+   * - slow_bcs_passives
+     - ss
+     - 3.3 V
+     - 27 C
+     - bcs
+
+2. Results
+==========
+
+The table gives the figures that each bench prints. Every block works at
+every crossing, and no row of the specification is missed there. The
+hold detector's settling misses its own 30 ns limit at the crossings as
+it does at the sign-off corners, and is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - slow_cold
+     - fast_hot_low
+     - fast_wcs_passives
+     - slow_bcs_passives
+   * - steer_vf
+     - leak_na at 0.2 V to VDD - 0.2 V
+     - 0.0015
+     - 24.2
+     - 3.69
+     - 0.023
+   * - steer_vf
+     - pmos_vf_1a33_27 (V)
+     - 3.633
+     - 3.633
+     - 3.633
+     - 3.633
+   * - clamp_iv
+     - clamp_v_1a33 (V)
+     - 1.460
+     - 1.397
+     - 1.314
+     - 1.505
+   * - clamp_iv
+     - clamp_v_2a67 (V)
+     - 1.835
+     - 1.815
+     - 1.671
+     - 1.915
+   * - clamp_iv
+     - off_ua at the corner supply
+     - 0.000001
+     - 1.30
+     - 0.0064
+     - 0.00016
+   * - trigger_ontime
+     - on_time_ns
+     - 136.1
+     - 92.6
+     - 134.6
+     - 93.0
+   * - trigger_ontime
+     - rc_lag_v on a 1 us ramp
+     - 0.34
+     - 0.23
+     - 0.38
+     - 0.25
+   * - trigger_ontime
+     - fires on the ramp, re-fires after time-out
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - hold_settle
+     - detector_settle_ns
+     - 36.4
+     - 44.9
+     - 35.4
+     - 40.4
+
+The steering forward drops do not move with the device corner, because
+the kit's junction and access resistances are the same in every corner.
+The trigger fires on the 20 ns step to 3.6 V at every crossing, as
+intended, and does not fire on the VSS bounce. At the sign-off corners
+trigger_ontime gave 113.4 ns at tt and 92.6 ns at fast_hot.
