@@ -2,12 +2,17 @@
 # Makefile    nicrail benches, tests and sign-off
 # ---------------------------------------------------------------------------
 
-CONFIG  := signoff/nicrail.toml
-VENV    := build/venv
-PYTHON  := $(VENV)/bin/python
+CONFIG   := signoff/nicrail.toml
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
+PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT
 
-.PHONY: all venv test zap signoff sim plots clean
+LAYOUT_CELLS := nicrail_steer nicrail_clamp
+LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+.PHONY: all venv test zap signoff sim plots layout clean
 
 all: test
 
@@ -40,6 +45,15 @@ sim: venv
 
 signoff: venv
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+layout: $(LAYOUT_GDS)
+
+build/layout/%.gds: layout/nicrail_layout.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cells=$* -r $<
 
 # ---------------------------------------------------------------------------
 # Datasheet plots
