@@ -37,7 +37,8 @@ The table gives the worst figure over the four corners (tt, slow_cold,
 slow_hot, fast_hot) and, for the hold level, over 30 fixed-seed mismatch
 samples at tt. Every figure comes from the schematic, simulated by
 `signoff run signoff/nicrail.toml` on the sources of this commit, and the
-bench named beside it. No block has a layout yet, so no figure is extracted.
+bench named beside it. The steering and clamp cells are drawn, but these rows
+still simulate every block from its schematic.
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -64,6 +65,20 @@ current from above and stays measurable once the layout is extracted.
 signoff/pending lists every row that is not met, with its figure and reason,
 and every part of the specification not built yet.
 
+The drawn cells are signed off alone, each by its own configuration
+(signoff/nicrail_steer.toml, signoff/nicrail_clamp.toml), on the netlist
+extracted from its layout. The table gives the worst corner of each own row.
+
+| Cell | Row | Limit | Figure | Where | Bench | Area |
+|---|---|---|---|---|---|---|
+| nicrail_steer | PMOS forward drop, pad to VDD, 1.33 A | < 3.7 V | 3.69 V | slow_cold | steer_drop | 16589 um2 |
+| nicrail_steer | NMOS forward drop, VSS to pad, 1.33 A | < 2.1 V | 2.03 V | slow_cold | steer_drop | |
+| nicrail_clamp | Drain-source drop, 2.67 A, gate at drain | < 4.2 V | 2.06 V | slow_hot | clamp_iv | 17662 um2 |
+
+The steering keeps 500 single 10 um fingers after extraction, with a tap
+column beside every finger pair. The clamp extracts as 320 single fingers of
+50 um, which is the true finger count of its 16 instances of 20 fingers.
+
 ## 2. Set-up
 
 The project needs the `signoff` command on the PATH, ngspice, Python 3 and
@@ -74,6 +89,11 @@ Run the main job, a positive 2 kV zap from PAD0 to VSS at the typical
 corner, which prints its figures:
 
     make zap
+
+Draw the steering and clamp cells into build/layout with KLayout and the
+kit's PCells:
+
+    make layout
 
 Run the tests of the measurement code and the HBM source:
 
@@ -92,6 +112,7 @@ The table lists where each part of the design is kept.
 |---|---|
 | circuits/ | one subcircuit a block, and the top level nicrail.sp |
 | benches/ | ngspice testbenches, the HBM source, and the measurement code |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the KLayout script that draws the leaf cells |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases, and planted faults in tests/faults |
 | doc/ | the design review table, design notes and plots |
