@@ -15,7 +15,6 @@ LAYERS = {
     "Activ":       (1, 0),
     "GatPoly":     (5, 0),
     "Cont":        (6, 0),
-    "pSD":         (14, 0),
     "NWell":       (31, 0),
     "ThickGateOx": (44, 0),
     "Metal1":      (8, 0),
