@@ -7,7 +7,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv test zap signoff sim plots clean
+.PHONY: all venv test zap signoff sim plots layout clean
 
 all: test
 
@@ -40,6 +40,18 @@ sim: venv
 
 signoff: venv
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+PDK_ROOT     ?= /opt/pdk
+LAYOUT_CELLS := nicrail_trigger
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/nicrail_layout.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cells=$* -r $<
 
 # ---------------------------------------------------------------------------
 # Datasheet plots
