@@ -37,7 +37,9 @@ The table gives the worst figure over the four corners (tt, slow_cold,
 slow_hot, fast_hot) and, for the hold level, over 30 fixed-seed mismatch
 samples at tt. Every figure comes from the schematic, simulated by
 `signoff run signoff/nicrail.toml` on the sources of this commit, and the
-bench named beside it. No block has a layout yet, so no figure is extracted.
+bench named beside it. Only the trigger cell is drawn so far, and it is
+signed off on its own by `signoff run signoff/nicrail_trigger.toml`, so no
+figure in this table is extracted.
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
@@ -66,7 +68,7 @@ and every part of the specification not built yet.
 
 ## 2. Set-up
 
-The project needs the `signoff` command on the PATH, ngspice, Python 3 and
+The project needs the `signoff` command on the PATH, ngspice, KLayout, Python 3 and
 the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off
 tool, and only a run whose last line is `SIGNOFF PASS` is signed off.
 
@@ -78,6 +80,11 @@ corner, which prints its figures:
 Run the tests of the measurement code and the HBM source:
 
     make test
+
+Draw the cell layouts into build/layout with the kit's PCells. The target
+points `KLAYOUT_PATH` at the kit's KLayout folder.
+
+    make layout
 
 `make signoff` runs the whole sign-off, and `make sim BENCH=hold
 CORNER=slow_hot` runs one testbench at one corner. `make plots` runs the
@@ -92,6 +99,7 @@ The table lists where each part of the design is kept.
 |---|---|
 | circuits/ | one subcircuit a block, and the top level nicrail.sp |
 | benches/ | ngspice testbenches, the HBM source, and the measurement code |
+| layout/ | the klayout.db script that draws the leaf cells |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases, and planted faults in tests/faults |
 | doc/ | the design review table, design notes and plots |
