@@ -68,8 +68,8 @@ and every part of the specification not built yet.
 
 ## 2. Set-up
 
-The project needs the `signoff` command on the PATH, ngspice, KLayout, Python 3 and
-the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off
+The project needs the `signoff` command on the PATH, ngspice, KLayout,
+Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off
 tool, and only a run whose last line is `SIGNOFF PASS` is signed off.
 
 Run the main job, a positive 2 kV zap from PAD0 to VSS at the typical
