@@ -1,40 +1,51 @@
 # ---------------------------------------------------------------------------
 # nicrail_layout.py    leaf cells of nicrail from the kit's PCells
 # ---------------------------------------------------------------------------
-# Run with klayout -zz -r layout/nicrail_layout.py, and -rd cells="NAME ..."
-# to draw fewer cells. Lengths are in um.
 import os
+import re
 import sys
 
 import klayout.db as db
 
+ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUTPUT  = os.path.join(ROOT, "build", "layout")
 LIBRARY = "SG13_dev"
-OUTPUT  = "build/layout"
 
 LAYERS = {
     "Activ":       (1, 0),
     "GatPoly":     (5, 0),
     "Cont":        (6, 0),
-    "NWell":       (31, 0),
-    "ThickGateOx": (44, 0),
     "Metal1":      (8, 0),
-    "Via1":        (19, 0),
     "Metal2":      (10, 0),
+    "Via1":        (19, 0),
     "Via2":        (29, 0),
     "Metal3":      (30, 0),
+    "NWell":       (31, 0),
+    "MIM":         (36, 0),
+    "ThickGateOx": (44, 0),
     "Via3":        (49, 0),
     "Metal4":      (50, 0),
+    "Via4":        (66, 0),
+    "Metal5":      (67, 0),
+    "TopVia1":     (125, 0),
+    "TopMetal1":   (126, 0),
+    "PolyRes":     (128, 0),
 }
+PIN_DATATYPE  = 2
 TEXT_DATATYPE = 25
 
-# cut size, array space and enclosure by both metals
-CUTS = {
-    "Cont": (0.16, 0.20, 0.07),
-    "Via1": (0.19, 0.29, 0.05),
-    "Via2": (0.19, 0.29, 0.05),
-    "Via3": (0.19, 0.29, 0.05),
+# layers below and above, cut size, space, space in arrays over three by
+# three, enclosures below and above
+VIAS = {
+    "Cont":    ("GatPoly", "Metal1",    0.16, 0.20, 0.20, 0.07, 0.07),
+    "Via1":    ("Metal1",  "Metal2",    0.19, 0.22, 0.29, 0.05, 0.05),
+    "Via2":    ("Metal2",  "Metal3",    0.19, 0.22, 0.29, 0.05, 0.05),
+    "Via3":    ("Metal3",  "Metal4",    0.19, 0.22, 0.29, 0.05, 0.05),
+    "Via4":    ("Metal4",  "Metal5",    0.19, 0.22, 0.29, 0.05, 0.05),
+    "TopVia1": ("Metal5",  "TopMetal1", 0.42, 0.42, 0.42, 0.10, 0.42),
 }
-STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+GRID   = 0.005
 
 
 def fail(message):
@@ -47,103 +58,172 @@ def fail(message):
 # ===========================================================================
 
 class Drawing:
+    """One top cell, drawn in a frame that trans places in the cell."""
+
     def __init__(self, name):
         self.layout = db.Layout()
         self.layout.technology_name = "sg13g2"
         self.cell = self.layout.create_cell(name)
         self.trans = db.DTrans()
-        self.library = db.Library.library_by_name(LIBRARY)
-        if self.library is None:
-            fail(f"PCell library {LIBRARY} is not loaded; check KLAYOUT_PATH")
 
     def layer(self, name, datatype=None):
         number, drawing = LAYERS[name]
         return self.layout.layer(number, drawing if datatype is None else datatype)
 
-    def wire(self, name, x1, y1, x2, y2):
-        box = db.DBox(x1, y1, x2, y2).transformed(self.trans)
+    def rect(self, name, x1, y1, x2, y2):
+        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)).transformed(self.trans)
         self.cell.shapes(self.layer(name)).insert(box)
         return box
 
-    def device(self, pcell, x, y, **params):
-        if self.library.layout().pcell_declaration(pcell) is None:
-            fail(f"PCell {pcell} is missing from {LIBRARY}")
+    def wire(self, name, x1, y1, x2, y2, width):
+        """Straight wire of a given width between two points on one axis."""
+        half = width / 2
+        if x1 == x2:
+            return self.rect(name, x1 - half, y1, x2 + half, y2)
+        return self.rect(name, x1, y1 - half, x2, y2 + half)
+
+    def place(self, pcell, x, y, anchor=None, rotation=0, **params):
+        """Place a kit PCell at (x, y), or with the lower left of anchor there."""
         variant = self.layout.create_cell(pcell, LIBRARY, params)
         if variant is None:
-            fail(f"PCell {pcell} could not be made with {params}")
-        placement = self.trans * db.DTrans(x, y)
-        self.cell.insert(db.DCellInstArray(variant.cell_index(), placement))
-        return variant
+            fail(f"PCell {pcell} could not be made from {LIBRARY} with {params}")
+        turn = db.DTrans(rotation, False, 0, 0)
+        if anchor is None:
+            shift = db.DTrans(x, y)
+        else:
+            corner = turn * variant.dbbox_per_layer(self.layer(anchor))
+            shift = db.DTrans(x - corner.left, y - corner.bottom)
+        local = shift * turn
+        self.cell.insert(db.DCellInstArray(variant.cell_index(), self.trans * local))
+        return variant, local
 
-    def cuts(self, name, box):
-        """Fill a box, in the cell's own coordinates, with one cut layer."""
-        size, space, margin = CUTS[name]
-        pitch = size + space
-        columns = int((box.width() - 2 * margin + space) / pitch + 1e-6)
-        rows = int((box.height() - 2 * margin + space) / pitch + 1e-6)
+    def shapes(self, variant, local, name):
+        """Merged boxes of one layer of a placed PCell, left to right."""
+        region = db.Region(variant.begin_shapes_rec(self.layer(name))).merged()
+        dbu = self.layout.dbu
+        boxes = [local * polygon.bbox().to_dtype(dbu) for polygon in region.each()]
+        return sorted(boxes, key=lambda box: (box.left, box.bottom))
+
+    def cuts(self, name, x1, y1, x2, y2):
+        """Fill a metal box, less the enclosure, with centred cuts."""
+        size, space, array_space, below, above = VIAS[name][2:]
+        margin = max(below, above)
+        x1, y1, x2, y2 = x1 + margin, y1 + margin, x2 - margin, y2 - margin
+        columns = int((x2 - x1 + space) / (size + space) + 1e-6)
+        rows = int((y2 - y1 + space) / (size + space) + 1e-6)
+
+        # Arrays of more than three by three cuts need the wider space one way.
+        space_y = space
+        if columns > 3 and rows > 3:
+            space_y = array_space
+            rows = int((y2 - y1 + space_y) / (size + space_y) + 1e-6)
         if columns < 1 or rows < 1:
-            return 0
-        x0 = box.center().x - (columns * pitch - space) / 2
-        y0 = box.center().y - (rows * pitch - space) / 2
-        shapes = self.cell.shapes(self.layer(name))
+            fail(f"no {name} fits in ({x1:.3f}, {y1:.3f}) to ({x2:.3f}, {y2:.3f})")
+        left = (x1 + x2 - columns * (size + space) + space) / 2
+        bottom = (y1 + y2 - rows * (size + space_y) + space_y) / 2
         for column in range(columns):
             for row in range(rows):
-                x = x0 + column * pitch
-                y = y0 + row * pitch
-                shapes.insert(db.DBox(x, y, x + size, y + size))
+                x = round((left + column * (size + space)) / GRID) * GRID
+                y = round((bottom + row * (size + space_y)) / GRID) * GRID
+                self.rect(name, x, y, x + size, y + size)
         return columns * rows
 
-    def stack(self, bottom, top, x1, y1, x2, y2):
-        """Metal on every level from bottom to top, with full via arrays."""
-        levels = STACK[STACK.index(bottom):STACK.index(top) + 1]
-        box = db.DBox(x1, y1, x2, y2).transformed(self.trans)
-        for name in levels:
-            if name.startswith("Metal"):
-                self.cell.shapes(self.layer(name)).insert(box)
-            elif self.cuts(name, box) == 0:
-                fail(f"{name} does not fit in {box}")
-
-    def crossings(self, via, lower, upper):
-        """Via arrays where two regions of one net cross."""
-        overlap = lower & upper
-        for polygon in overlap.decompose_trapezoids_to_region().each():
-            self.cuts(via, polygon.bbox().to_dtype(self.layout.dbu))
+    def via_stack(self, bottom, top, x1, y1, x2, y2):
+        """Metal on every level from bottom to top over the box, cuts between."""
+        first, last = METALS.index(bottom), METALS.index(top)
+        for metal in METALS[first:last + 1]:
+            self.rect(metal, x1, y1, x2, y2)
+        for name, (lower, upper, *_) in VIAS.items():
+            if lower in METALS and first <= METALS.index(lower) and METALS.index(upper) <= last:
+                self.cuts(name, x1, y1, x2, y2)
 
     def region(self, boxes):
         return db.Region([box.to_itype(self.layout.dbu) for box in boxes])
 
-    def label(self, name, text, x, y):
-        layer = self.layer(name, TEXT_DATATYPE)
-        self.cell.shapes(layer).insert(db.DText(text, db.DTrans(x, y)))
+    def crossings(self, via, lower, upper):
+        """Via arrays where two regions of one net cross, in cell coordinates."""
+        saved, self.trans = self.trans, db.DTrans()
+        overlap = lower & upper
+        for polygon in overlap.decompose_trapezoids_to_region().each():
+            box = polygon.bbox().to_dtype(self.layout.dbu)
+            self.cuts(via, box.left, box.bottom, box.right, box.top)
+        self.trans = saved
+
+    def port(self, name, net, x1, y1, x2, y2):
+        """Metal, pin shape and label of a top-cell port."""
+        box = self.rect(name, x1, y1, x2, y2)
+        number = LAYERS[name][0]
+        self.cell.shapes(self.layout.layer(number, PIN_DATATYPE)).insert(box)
+        text = db.DText(net, db.DTrans(box.center().x, box.center().y))
+        self.cell.shapes(self.layout.layer(number, TEXT_DATATYPE)).insert(text)
 
     def write(self):
         os.makedirs(OUTPUT, exist_ok=True)
         path = os.path.join(OUTPUT, self.cell.name + ".gds")
-        self.layout.write(path)
-        print(f"wrote {path}  {self.cell.dbbox().width():.2f} x {self.cell.dbbox().height():.2f} um")
+
+        # Plain cells for the PCell variants, so the GDS reads without the kit.
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        self.cell.write(path, options)
+        box = self.cell.dbbox()
+        print(f"wrote {path}  {box.width():.2f} x {box.height():.2f} um")
 
 
-def strips(variant, drawing):
-    """x centres of the source and drain strips of a placed device."""
-    metal = db.Region(variant.begin_shapes_rec(drawing.layer("Metal1"))).merged()
-    centres = [polygon.bbox().center().x * drawing.layout.dbu for polygon in metal.each()]
-    return sorted(centres)
+def via1(drawing, x, y):
+    """One Via1 with a narrow Metal1 landing, for drops between fingers."""
+    drawing.rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    drawing.rect("Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    drawing.rect("Metal2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
-def fingers(variant, drawing):
-    """x extents of the gate fingers of a placed device."""
-    poly = db.Region(variant.begin_shapes_rec(drawing.layer("GatPoly"))).merged()
-    dbu = drawing.layout.dbu
-    return sorted((p.bbox().left * dbu, p.bbox().right * dbu) for p in poly.each())
+def drop(drawing, x, y_from, y_to, via=True):
+    """Metal1 drop of strip width, with a Via1 at its far end."""
+    drawing.rect("Metal1", x - 0.08, y_from, x + 0.08, y_to)
+    if via:
+        via1(drawing, x, y_to)
 
 
 def gate_contacts(drawing, x1, x2, y1, y2, middle):
     """Poly pad over the finger ends with one row of contacts on it."""
-    drawing.wire("GatPoly", x1, y1, x2, y2)
-    size, space, margin = CUTS["Cont"]
-    row = db.DBox(x1, middle - size / 2 - margin, x2, middle + size / 2 + margin)
-    if drawing.cuts("Cont", row.transformed(drawing.trans)) == 0:
-        fail("no room for a gate contact")
+    drawing.rect("GatPoly", x1, y1, x2, y2)
+    size, margin = VIAS["Cont"][2], VIAS["Cont"][5]
+    drawing.cuts("Cont", x1, middle - size / 2 - margin, x2, middle + size / 2 + margin)
+
+
+def mos(drawing, pcell, x, y, w, l, ng, gate_side, contacts):
+    """One HV MOS with its fingers extended on the gate side.
+
+    The gate poly of every finger is carried past the active on gate_side
+    ("top" or "bottom"), joined by a bar when there are several, and
+    contacted at the listed fingers. Returns the strip and gate-contact
+    centres and the active edges.
+    """
+    variant, local = drawing.place(pcell, x, y, anchor="Activ", w=w, l=l, ng=str(ng))
+    active = drawing.shapes(variant, local, "Activ")[0]
+    gates = [box for box in drawing.shapes(variant, local, "GatPoly") if box.height() > 0]
+    strips = drawing.shapes(variant, local, "Metal1")
+    if gate_side == "top":
+        edge, reach, sign = active.top, active.top + 0.62, 1
+    else:
+        edge, reach, sign = active.bottom, active.bottom - 0.62, -1
+    for gate in gates:
+        drawing.rect("GatPoly", gate.left, edge, gate.right, reach)
+    if len(gates) > 1:
+        drawing.rect("GatPoly", gates[0].left, edge + 0.22 * sign, gates[-1].right, reach)
+    contact_y = edge + 0.45 * sign
+    centres = []
+    for index in contacts:
+        centre = gates[index].center().x
+        drawing.rect("Cont", centre - 0.08, contact_y - 0.08, centre + 0.08, contact_y + 0.08)
+        drawing.rect("Metal1", centre - 0.08, contact_y - 0.13, centre + 0.08, contact_y + 0.13)
+        centres.append(centre)
+    return {
+        "strips": [box.center().x for box in strips],
+        "gates": centres,
+        "gate_y": contact_y,
+        "bottom": active.bottom,
+        "top": active.top,
+    }
 
 
 # ===========================================================================
@@ -170,25 +250,24 @@ def steer_row(drawing, kind):
     pad_strips = []
 
     for pair in range(STEER_PAIRS + 1):
-        drawing.device(tap, x, 0.0, w="1u", l=f"{STEER_HEIGHT:g}u")
-        drawing.wire("Metal1", x + 0.08, STEER_HEIGHT - 0.5, x + 0.92, rail_bottom + 0.3)
+        drawing.place(tap, x, 0.0, w="1u", l=f"{STEER_HEIGHT:g}u")
+        drawing.rect("Metal1", x + 0.08, STEER_HEIGHT - 0.5, x + 0.92, rail_bottom + 0.3)
         x += 1.0
         if pair == STEER_PAIRS:
             break
         x += STEER_TAP_GAP
         for finger in range(2):
-            variant = drawing.device(device, x, 0.0, w=f"{STEER_HEIGHT:g}u", l=length, ng="1")
-            for centre in strips(variant, drawing):
-                pad_strips.append(x + centre)
-            (left, right), = fingers(variant, drawing)
-            gate_contacts(drawing, x + left, x + right, STEER_HEIGHT - 0.1, STEER_HEIGHT + 0.6, STEER_HEIGHT + 0.35)
+            variant, local = drawing.place(device, x, 0.0, w=f"{STEER_HEIGHT:g}u", l=length, ng="1")
+            pad_strips += [box.center().x for box in drawing.shapes(variant, local, "Metal1")]
+            gate, = drawing.shapes(variant, local, "GatPoly")
+            gate_contacts(drawing, gate.left, gate.right, STEER_HEIGHT - 0.1, STEER_HEIGHT + 0.6, STEER_HEIGHT + 0.35)
             width = variant.dbbox_per_layer(drawing.layer("Activ")).width()
             x += width + (STEER_PAIR_GAP if finger == 0 else STEER_TAP_GAP)
 
     # strips up to Metal2, half of the shared rail
     for centre in pad_strips:
-        drawing.stack("Metal1", "Metal2", centre - 0.15, 0.0, centre + 0.15, STEER_HEIGHT)
-    drawing.wire("Metal1", 0.0, rail_bottom, x, rail_bottom + STEER_RAIL / 2 + 0.01)
+        drawing.via_stack("Metal1", "Metal2", centre - 0.15, 0.0, centre + 0.15, STEER_HEIGHT)
+    drawing.rect("Metal1", 0.0, rail_bottom, x, rail_bottom + STEER_RAIL / 2 + 0.01)
     boxes = [db.DBox(centre - 0.15, 0.0, centre + 0.15, STEER_HEIGHT) for centre in pad_strips]
     return x, [box.transformed(drawing.trans) for box in boxes]
 
@@ -211,7 +290,7 @@ def draw_steer():
             strips_pad += boxes
         drawing.trans = db.DTrans()
         rail = db.DBox(0.5, mirror - STEER_RAIL / 2 + 0.38, width - 0.5, mirror + STEER_RAIL / 2 - 0.38)
-        drawing.stack("Metal1", "Metal3", rail.left, rail.bottom, rail.right, rail.top)
+        drawing.via_stack("Metal1", "Metal3", rail.left, rail.bottom, rail.right, rail.top)
         rails[net].append(rail)
         if kind == "p":
             well_top = y + pitch
@@ -220,16 +299,15 @@ def draw_steer():
     height = y - STEER_ROW_GAP
 
     # wells and thick oxide
-    drawing.wire("NWell", -0.62, -0.62, width + 0.62, well_top + 0.62)
-    drawing.wire("ThickGateOx", -0.6, -0.8, width + 0.6, height + 0.8)
+    drawing.rect("NWell", -0.62, -0.62, width + 0.62, well_top + 0.62)
+    drawing.rect("ThickGateOx", -0.6, -0.8, width + 0.6, height + 0.8)
 
     # pad plate on Metal3, open around the rails
     plate = drawing.region([db.DBox(-2.0, 0.0, width + 2.0, height)])
-    rail_region = drawing.region(rails["VDD"] + rails["VSS"])
-    plate -= rail_region.sized(600)
+    plate -= drawing.region(rails["VDD"] + rails["VSS"]).sized(600)
     drawing.cell.shapes(drawing.layer("Metal3")).insert(plate)
     for box in strips_pad:
-        drawing.cuts("Via2", box)
+        drawing.cuts("Via2", box.left, box.bottom, box.right, box.top)
 
     # Metal4 straps, pad and rail in turn
     strap, gap = 5.0, 1.0
@@ -247,10 +325,11 @@ def draw_steer():
         column += 1
     for net, boxes in straps.items():
         for box in boxes:
-            drawing.wire("Metal4", box.left, box.bottom, box.right, box.top)
+            drawing.rect("Metal4", box.left, box.bottom, box.right, box.top)
         lower = plate if net == "PAD" else drawing.region(rails[net])
         drawing.crossings("Via3", lower, drawing.region(boxes))
-        drawing.label("Metal4", net, boxes[0].center().x, boxes[0].center().y)
+        first = boxes[0]
+        drawing.port("Metal4", net, first.left, first.bottom, first.right, first.top)
 
     drawing.write()
 
@@ -272,18 +351,19 @@ def clamp_row(drawing):
     x = 0.0
 
     for index in range(CLAMP_DEVICES + 1):
-        drawing.device("ptap1", x, 0.0, w="1u", l=f"{CLAMP_HEIGHT:g}u")
+        drawing.place("ptap1", x, 0.0, w="1u", l=f"{CLAMP_HEIGHT:g}u")
         source.append(db.DBox(x + 0.08, 0.11, x + 0.92, CLAMP_HEIGHT - 0.11))
         x += 1.0
         if index == CLAMP_DEVICES:
             break
         x += CLAMP_TAP_GAP
-        variant = drawing.device("nmosHV", x, 0.0, w="1000u", l="0.45u", ng="20")
-        for number, centre in enumerate(strips(variant, drawing)):
-            box = db.DBox(x + centre - 0.15, 0.0, x + centre + 0.15, CLAMP_HEIGHT)
+        variant, local = drawing.place("nmosHV", x, 0.0, w="1000u", l="0.45u", ng="20")
+        for number, strip in enumerate(drawing.shapes(variant, local, "Metal1")):
+            centre = strip.center().x
+            box = db.DBox(centre - 0.15, 0.0, centre + 0.15, CLAMP_HEIGHT)
             (source if number % 2 == 0 else drain).append(box)
-        poly = fingers(variant, drawing)
-        left, right = x + poly[0][0], x + poly[-1][1]
+        poly = drawing.shapes(variant, local, "GatPoly")
+        left, right = poly[0].left, poly[-1].right
         gate_contacts(drawing, left, right, CLAMP_HEIGHT + 0.1, CLAMP_HEIGHT + 0.6, CLAMP_HEIGHT + 0.35)
         gate_contacts(drawing, left, right, -0.6, -0.1, -0.35)
         x += variant.dbbox_per_layer(drawing.layer("Activ")).width() + CLAMP_TAP_GAP
@@ -291,16 +371,16 @@ def clamp_row(drawing):
 
     # strips up to Metal2
     for box in source + drain:
-        drawing.stack("Metal1", "Metal2", box.left, box.bottom, box.right, box.top)
+        drawing.via_stack("Metal1", "Metal2", box.left, box.bottom, box.right, box.top)
 
     # gate buses, Metal1 and Metal2
     inner = (CLAMP_HEIGHT + 0.22, CLAMP_HEIGHT + 0.22 + CLAMP_BUS / 2 + 0.01)
     outer = (-1.5, -0.22)
     for bottom, top in (inner, outer):
-        drawing.wire("Metal1", -CLAMP_SPINE - 2.0, bottom, width + CLAMP_SPINE + 2.0, top)
-    drawing.wire("Metal2", -CLAMP_SPINE - 2.0, inner[0] + 0.3, width + CLAMP_SPINE + 2.0, inner[1])
-    drawing.wire("Metal2", -CLAMP_SPINE - 2.0, outer[0], width + CLAMP_SPINE + 2.0, outer[1] - 0.08)
-    drawing.stack("Metal1", "Metal2", -1.5, outer[0], width + 1.5, outer[1] - 0.08)
+        drawing.rect("Metal1", -CLAMP_SPINE - 2.0, bottom, width + CLAMP_SPINE + 2.0, top)
+    drawing.rect("Metal2", -CLAMP_SPINE - 2.0, inner[0] + 0.3, width + CLAMP_SPINE + 2.0, inner[1])
+    drawing.rect("Metal2", -CLAMP_SPINE - 2.0, outer[0], width + CLAMP_SPINE + 2.0, outer[1] - 0.08)
+    drawing.via_stack("Metal1", "Metal2", -1.5, outer[0], width + 1.5, outer[1] - 0.08)
 
     placed = lambda boxes: [box.transformed(drawing.trans) for box in boxes]
     return width, placed(source), placed(drain)
@@ -319,15 +399,14 @@ def draw_clamp():
         strips_net["VDD"] += drain
     drawing.trans = db.DTrans()
     bottom, top = -1.5, 2 * mirror + 1.5
-    height = top - bottom
 
     # inner gate bus via row, and the spines
-    drawing.stack("Metal1", "Metal2", -1.5, mirror - 0.6, width + 1.5, mirror + 0.6)
+    drawing.via_stack("Metal1", "Metal2", -1.5, mirror - 0.6, width + 1.5, mirror + 0.6)
     for x in (-CLAMP_SPINE - 2.0, width + 2.0):
-        drawing.stack("Metal1", "Metal2", x, bottom, x + CLAMP_SPINE, top)
-    drawing.label("Metal2", "GATE", -2.0 - CLAMP_SPINE / 2, mirror)
+        drawing.via_stack("Metal1", "Metal2", x, bottom, x + CLAMP_SPINE, top)
+    drawing.port("Metal2", "GATE", -CLAMP_SPINE - 2.0, mirror - 1.0, -2.0, mirror + 1.0)
 
-    drawing.wire("ThickGateOx", -0.6, bottom - 0.3, width + 0.6, top + 0.3)
+    drawing.rect("ThickGateOx", -0.6, bottom - 0.3, width + 0.6, top + 0.3)
 
     # Metal3 straps across each row, source and drain in turn
     straps = {"VSS": [], "VDD": []}
@@ -335,7 +414,7 @@ def draw_clamp():
         for number in range(10):
             y = offset + 0.5 + 5.0 * number
             net = "VSS" if number % 2 == 0 else "VDD"
-            straps[net].append(drawing.wire("Metal3", 0.0, y, width, y + 4.0))
+            straps[net].append(drawing.rect("Metal3", 0.0, y, width, y + 4.0))
     for net in straps:
         drawing.crossings("Via2", drawing.region(strips_net[net]), drawing.region(straps[net]))
 
@@ -346,13 +425,153 @@ def draw_clamp():
     number = 0
     while x + strap <= width - 0.5:
         net = "VSS" if number % 2 == 0 else "VDD"
-        columns[net].append(drawing.wire("Metal4", x, 0.0, x + strap, 2 * mirror))
+        columns[net].append(drawing.rect("Metal4", x, 0.0, x + strap, 2 * mirror))
         x += strap + gap
         number += 1
     for net in columns:
         drawing.crossings("Via3", drawing.region(straps[net]), drawing.region(columns[net]))
-        box = columns[net][0]
-        drawing.label("Metal4", net, box.center().x, box.center().y)
+        first = columns[net][0]
+        drawing.port("Metal4", net, first.left, first.bottom, first.right, first.top)
+
+    drawing.write()
+
+
+# ===========================================================================
+# nicrail_trigger
+# ===========================================================================
+
+def draw_trigger():
+    drawing = Drawing("nicrail_trigger")
+    right = 101.5
+
+    # floorplan rows, um
+    rail_vss   = (0.0, 2.2)
+    nmos_top   = 13.0
+    tracks     = {"LOWER": 14.4, "DETECT": 15.2, "STAGE1": 16.0, "STAGE2": 16.8, "UPPER": 17.6}
+    pmos_bot   = 18.8
+    rail_vdd   = (29.6, 31.6)
+    res_low    = 33.0
+    res_high   = 34.5
+
+    # rails and taps
+    drawing.via_stack("Metal1", "Metal2", 0.0, rail_vss[0], right, rail_vss[1])
+    drawing.via_stack("Metal1", "Metal2", 0.0, rail_vdd[0], right, rail_vdd[1])
+    drawing.place("ptap1", 1.0, 0.6, anchor="Activ", w="99.5u", l="1u")
+    drawing.place("ntap1", 31.0, 29.8, anchor="Activ", w="69.3u", l="1u")
+    drawing.port("Metal2", "VSS", 60.0, 0.4, 64.0, 1.8)
+    drawing.port("Metal2", "VDD", 60.0, 29.8, 64.0, 31.4)
+
+    # wells and thick oxide
+    drawing.rect("NWell", 30.3, 17.7, 101.0, 31.1)
+    drawing.rect("ThickGateOx", 30.3, 17.7, 101.0, 29.5)
+    drawing.rect("ThickGateOx", 41.5, 2.45, 53.6, 14.1)
+
+    # Schmitt PMOS, gates below
+    mp1 = mos(drawing, "pmosHV", 31.0, pmos_bot, "8u", "0.4u", 1, "bottom", [0])
+    mp2 = mos(drawing, "pmosHV", 33.5, pmos_bot, "8u", "0.4u", 1, "bottom", [0])
+    mpf = mos(drawing, "pmosHV", 36.0, pmos_bot, "8u", "0.4u", 1, "bottom", [0])
+    mp3 = mos(drawing, "pmosHV", 38.5, pmos_bot, "10u", "0.4u", 1, "bottom", [0])
+
+    # Schmitt NMOS and predriver pull-down, gates above
+    mn2 = mos(drawing, "nmosHV", 42.0, nmos_top - 4.0, "4u", "0.45u", 1, "top", [0])
+    mn1 = mos(drawing, "nmosHV", 44.5, nmos_top - 4.0, "4u", "0.45u", 1, "top", [0])
+    mnf = mos(drawing, "nmosHV", 47.0, nmos_top - 4.0, "4u", "0.45u", 1, "top", [0])
+    mn3 = mos(drawing, "nmosHV", 49.5, nmos_top - 10.0, "40u", "0.45u", 4, "top", [0])
+
+    # strips to the rails
+    for device in (mp1, mp3):
+        drawing.rect("Metal1", device["strips"][0] - 0.08, device["top"], device["strips"][0] + 0.08, rail_vdd[0])
+    drop(drawing, mpf["strips"][1], mpf["bottom"], rail_vss[1], via=False)
+    drop(drawing, mnf["strips"][1], mnf["top"], rail_vdd[0], via=False)
+    drop(drawing, mn2["strips"][0], mn2["bottom"], rail_vss[1], via=False)
+    for strip in mn3["strips"][0::2]:
+        drop(drawing, strip, mn3["bottom"], rail_vss[1], via=False)
+
+    # drops from the PMOS row into the channel
+    for device, terminals in ((mp1, (("gate", "DETECT"), (1, "UPPER"))),
+                              (mp2, ((0, "UPPER"), ("gate", "DETECT"), (1, "STAGE1"))),
+                              (mpf, ((0, "UPPER"), ("gate", "STAGE1"))),
+                              (mp3, (("gate", "STAGE1"), (1, "STAGE2")))):
+        for terminal, net in terminals:
+            if terminal == "gate":
+                drop(drawing, device["gates"][0], device["gate_y"], tracks[net])
+            else:
+                drop(drawing, device["strips"][terminal], device["bottom"], tracks[net])
+
+    # rises from the NMOS row into the channel
+    for device, terminals in ((mn2, (("gate", "DETECT"), (1, "LOWER"))),
+                              (mn1, ((0, "LOWER"), ("gate", "DETECT"), (1, "STAGE1"))),
+                              (mnf, ((0, "LOWER"), ("gate", "STAGE1"))),
+                              (mn3, (("gate", "STAGE1"), (1, "STAGE2"), (3, "STAGE2")))):
+        for terminal, net in terminals:
+            if terminal == "gate":
+                drop(drawing, device["gates"][0], device["gate_y"], tracks[net])
+            else:
+                drop(drawing, device["strips"][terminal], device["top"], tracks[net])
+
+    # channel tracks
+    stage2_stub = 55.2
+    spans = {
+        "LOWER":  (mn2["strips"][1], mnf["strips"][0]),
+        "DETECT": (28.5, mn1["gates"][0]),
+        "STAGE1": (mp2["strips"][1], mn3["gates"][0]),
+        "STAGE2": (mp3["strips"][1], stage2_stub),
+        "UPPER":  (mp1["strips"][1], mpf["strips"][0]),
+    }
+    for net, (x1, x2) in spans.items():
+        drawing.wire("Metal2", x1 - 0.15, tracks[net], x2 + 0.15, tracks[net], 0.3)
+
+    # ---------------------------------------------------------------------
+    # Gate driver
+    # ---------------------------------------------------------------------
+    mpd = mos(drawing, "pmosHV", 56.0, pmos_bot, "500u", "0.5u", 50, "bottom", range(50))
+    gate_y = mpd["gate_y"]
+    drawing.rect("Metal1", stage2_stub - 0.145, gate_y - 0.13, mpd["gates"][-1] + 0.08, gate_y + 0.13)
+    via1(drawing, stage2_stub, gate_y)
+    drawing.wire("Metal2", stage2_stub, tracks["STAGE2"], stage2_stub, gate_y, 0.3)
+
+    # Sources are widened to the VDD rail. Each drain carries a via column
+    # and a 1 um Metal2 strap down to the GATE bus, because the driver
+    # charges about 40 pF of clamp gate in about 1 ns.
+    bus = (9.7, 17.7)
+    for index, strip in enumerate(mpd["strips"]):
+        if index % 2 == 0:
+            drawing.rect("Metal1", strip - 0.2, mpd["bottom"], strip + 0.2, rail_vdd[0])
+        else:
+            drawing.rect("Metal1", strip - 0.105, mpd["bottom"], strip + 0.105, mpd["top"])
+            drawing.cuts("Via1", strip - 0.145, mpd["bottom"] + 0.05, strip + 0.145, mpd["top"] - 0.05)
+            drawing.rect("Metal2", strip - 0.5, bus[1], strip + 0.5, mpd["top"])
+    drains = mpd["strips"][1::2]
+    drawing.via_stack("Metal2", "Metal3", drains[0] - 0.5, bus[0], drains[-1] + 0.5, bus[1])
+    drawing.port("Metal3", "GATE", 76.0, 12.0, 80.0, 15.0)
+
+    # ---------------------------------------------------------------------
+    # Edge detector
+    # ---------------------------------------------------------------------
+    # capacitor, top plate on DETECT, bottom plate tied down to the VSS rail
+    drawing.place("cmim", 0.6, 3.0, anchor="MIM", w="25u", l="25u")
+    drawing.rect("Metal5", 0.0, 0.2, 26.2, 2.4)
+    drawing.via_stack("Metal2", "Metal5", 0.5, 0.4, 25.7, 1.9)
+    drawing.rect("TopMetal1", 24.0, 11.0, 27.5, 13.0)
+    drawing.via_stack("Metal5", "TopMetal1", 27.5, 11.0, 29.6, 13.0)
+    drawing.via_stack("Metal3", "Metal5", 28.3, 11.8, 28.7, 12.2)
+
+    # resistor as two 95 um segments in series, body on the substrate
+    segment_low, low = drawing.place("rppd", 2.0, res_low, anchor="PolyRes", rotation=3, w="0.5u", l="95u", b="0")
+    segment_high, high = drawing.place("rppd", 2.0, res_high, anchor="PolyRes", rotation=3, w="0.5u", l="95u", b="0")
+    heads_low = drawing.shapes(segment_low, low, "Metal1")
+    heads_high = drawing.shapes(segment_high, high, "Metal1")
+    drawing.rect("Metal1", heads_low[-1].left, heads_low[-1].bottom, heads_high[-1].right, heads_high[-1].top)
+    drawing.rect("Metal1", heads_low[0].left, rail_vdd[1], heads_low[0].right, heads_low[0].top)
+
+    # DETECT from the resistor over to the channel and the capacitor
+    head = heads_high[0]
+    x, y = head.center().x, head.center().y
+    drawing.via_stack("Metal1", "Metal3", x - 0.15, y - 0.23, x + 0.15, y + 0.23)
+    drawing.rect("Metal2", x - 0.2, y - 0.23, x + 0.2, y + 0.23)
+    drawing.wire("Metal3", x - 0.15, y, 28.65, y, 0.4)
+    drawing.wire("Metal3", 28.5, 11.8, 28.5, y + 0.2, 0.4)
+    drawing.via_stack("Metal2", "Metal3", 28.35, tracks["DETECT"] - 0.15, 28.65, tracks["DETECT"] + 0.15)
 
     drawing.write()
 
@@ -362,16 +581,18 @@ def draw_clamp():
 # ===========================================================================
 
 CELLS = {
-    "nicrail_steer": draw_steer,
-    "nicrail_clamp": draw_clamp,
+    "nicrail_steer":   draw_steer,
+    "nicrail_clamp":   draw_clamp,
+    "nicrail_trigger": draw_trigger,
 }
 
 
-def main():
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    if not os.path.isdir(os.path.join(pdk, "ihp-sg13g2", "libs.tech", "klayout")):
-        fail(f"no IHP SG13G2 kit under {pdk}")
-    names = (globals().get("cells") or " ".join(CELLS)).split()
+def main(names):
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    if not os.path.isdir(kit):
+        fail(f"no IHP SG13G2 kit under {kit}")
+    if db.Library.library_by_name(LIBRARY) is None:
+        fail(f"PCell library {LIBRARY} is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
     unknown = [name for name in names if name not in CELLS]
     if unknown:
         fail(f"unknown cell {' '.join(unknown)}; known: {' '.join(CELLS)}")
@@ -379,4 +600,6 @@ def main():
         CELLS[name]()
 
 
-main()
+# cell names from -rd cells="A B" or "A,B", all cells by default
+requested = globals().get("cells", "").strip()
+main(re.split(r"[\s,]+", requested) if requested else list(CELLS))
