@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT
 
-LAYOUT_CELLS := nicrail_steer nicrail_clamp nicrail_trigger
+LAYOUT_CELLS := nicrail_steer nicrail_clamp nicrail_trigger nicrail_hold
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 .PHONY: all venv test zap signoff sim plots layout clean

@@ -17,6 +17,7 @@ LAYERS = {
     "Cont":        (6, 0),
     "Metal1":      (8, 0),
     "Metal2":      (10, 0),
+    "DigiBnd":     (16, 0),
     "Via1":        (19, 0),
     "Via2":        (29, 0),
     "Metal3":      (30, 0),
@@ -223,6 +224,7 @@ def mos(drawing, pcell, x, y, w, l, ng, gate_side, contacts):
         "gate_y": contact_y,
         "bottom": active.bottom,
         "top": active.top,
+        "right": active.right,
     }
 
 
@@ -577,6 +579,375 @@ def draw_trigger():
 
 
 # ===========================================================================
+# nicrail_hold
+# ===========================================================================
+
+HOLD_GAP       = 1.0      # Activ to Activ in a MOS row
+HOLD_TAP_GAP   = 0.8
+HOLD_TRACK     = 0.3      # channel track widths and space
+HOLD_RAIL      = 1.0
+HOLD_TRACK_GAP = 0.5
+HOLD_NMOS_TOP  = 11.0
+HOLD_NMOS_TAP  = 10.0     # tap length of the NMOS row, its tallest finger
+HOLD_PMOS_TAP  = 8.0
+HOLD_RES_GAP   = 1.0      # poly to poly in a resistor bank
+HOLD_GROUP_GAP = 2.5
+HOLD_PNP_PITCH = (6.4, 6.92)
+
+# bottom to top; the order only sets which tracks a wire crosses
+HOLD_TRACKS = [
+    "VSS", "SL", "UV", "HOLD", "S4", "P3E", "P3", "D4", "D3", "S2", "D2", "D1",
+    "S1", "Z", "Y", "PB", "NB", "E", "B", "A", "X", "VSS_SENSE", "VDD_SENSE", "GATE", "VDD",
+]
+HOLD_PORTS = ["VDD", "VSS", "VDD_SENSE", "VSS_SENSE", "GATE"]
+SPACE = {"Metal1": 0.18, "Metal3": 0.21}
+
+
+class Channel:
+    """Metal2 tracks, one a net, reached on Metal1 or Metal3 from above or below."""
+
+    def __init__(self, drawing, nets, bottom):
+        self.drawing = drawing
+        self.track = {}
+        y = bottom
+        for net in nets:
+            width = HOLD_RAIL if net in ("VDD", "VSS") else HOLD_TRACK
+            self.track[net] = (y + width / 2, width)
+            y += width + HOLD_TRACK_GAP
+        self.bottom, self.top = bottom, y - HOLD_TRACK_GAP
+        self.pins = []
+
+    def pin(self, net, x, y, layer):
+        self.pins.append((net, x, y, layer))
+
+    def draw(self):
+        drawing = self.drawing
+        wires = []
+        for net, x, y, layer in self.pins:
+            centre = self.track[net][0]
+            half = 0.1 if layer == "Metal1" else 0.15
+            landing = 0.105 if layer == "Metal1" else 0.15
+            wires.append((layer, net, db.DBox(x - half, min(y, centre), x + half, max(y, centre))))
+            wires.append((layer, net, db.DBox(x - landing, centre - 0.145, x + landing, centre + 0.145)))
+
+        # Wires of two nets on one layer must keep the metal space.
+        for index, (layer, net, box) in enumerate(wires):
+            grown = box.enlarged(SPACE[layer] - 0.001, SPACE[layer] - 0.001)
+            for other_layer, other_net, other in wires[index + 1:]:
+                if other_layer == layer and other_net != net and grown.overlaps(other):
+                    fail(f"{layer} of {net} at {box} runs into {other_net} at {other}")
+
+        for layer, net, box in wires:
+            drawing.rect(layer, box.left, box.bottom, box.right, box.top)
+        for net, x, y, layer in self.pins:
+            centre = self.track[net][0]
+            via = "Via1" if layer == "Metal1" else "Via2"
+            drawing.rect(via, x - 0.095, centre - 0.095, x + 0.095, centre + 0.095)
+            drawing.rect("Metal2", x - 0.145, centre - 0.145, x + 0.145, centre + 0.145)
+
+        # tracks from the first pin to the last
+        for net, (centre, width) in self.track.items():
+            xs = [x for pin_net, x, _, _ in self.pins if pin_net == net]
+            if not xs:
+                fail(f"net {net} has no pin on the channel")
+            left, right = min(xs) - 0.3, max(xs) + 0.3
+            if net in HOLD_PORTS:
+                drawing.port("Metal2", net, left, centre - width / 2, left + 2.0, centre + width / 2)
+                right = max(right, left + 2.0)
+            drawing.rect("Metal2", left, centre - width / 2, right, centre + width / 2)
+
+
+def stack13(drawing, x, y):
+    """Metal1 to Metal3 on one cut each, centred at (x, y).
+
+    The Metal1 and Metal2 pads are drawn long in y to meet the minimum
+    areas (0.09 and 0.144 um2) where nothing else joins them.
+    """
+    drawing.rect("Metal1", x - 0.105, y - 0.225, x + 0.105, y + 0.225)
+    drawing.rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    drawing.rect("Metal2", x - 0.145, y - 0.25, x + 0.145, y + 0.25)
+    drawing.rect("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    drawing.rect("Metal3", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+def hold_mos(drawing, channel, pcell, x, edge, w, l, ng, nets, gate):
+    """One device of a MOS row, its strips and gate taken to the channel.
+
+    An NMOS hangs below the channel from its active top at edge and reaches
+    it on Metal1, a PMOS stands above it on its active bottom and reaches it
+    on Metal3. nets names the strips from the left, repeated over the fingers.
+    Returns the right edge of the active.
+    """
+    finger = w / ng
+    size = dict(w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+    if pcell == "nmosHV":
+        device = mos(drawing, pcell, x, edge - finger, size["w"], size["l"], ng, "top", [0])
+        for index, strip in enumerate(device["strips"]):
+            channel.pin(nets[index % len(nets)], strip, device["top"], "Metal1")
+        channel.pin(gate, device["gates"][0], device["gate_y"], "Metal1")
+    else:
+        device = mos(drawing, pcell, x, edge, size["w"], size["l"], ng, "bottom", [0])
+        y = device["bottom"] + 0.3
+        for index, strip in enumerate(device["strips"]):
+            stack13(drawing, strip, y)
+            channel.pin(nets[index % len(nets)], strip, y, "Metal3")
+        stack13(drawing, device["gates"][0], device["gate_y"])
+        channel.pin(gate, device["gates"][0], device["gate_y"], "Metal3")
+    return device["right"]
+
+
+def hold_row(drawing, channel, kind, items):
+    """A MOS row from the left: taps and devices as (pcell args) tuples."""
+    edge = HOLD_NMOS_TOP if kind == "n" else channel.top + 1.3
+    x = 0.0
+    last = None
+    for item in items:
+        if item == "tap":
+            x += HOLD_TAP_GAP if last == "device" else 0.0
+            if kind == "n":
+                drawing.place("ptap1", x, edge - HOLD_NMOS_TAP, anchor="Activ", w="1u", l=f"{HOLD_NMOS_TAP:g}u")
+                channel.pin("VSS", x + 0.5, edge - 0.15, "Metal1")
+            else:
+                drawing.place("ntap1", x, edge, anchor="Activ", w="1u", l=f"{HOLD_PMOS_TAP:g}u")
+                stack13(drawing, x + 0.5, edge + 0.4)
+                channel.pin("VDD", x + 0.5, edge + 0.4, "Metal3")
+            x += 1.0 + HOLD_TAP_GAP
+            last = "tap"
+        else:
+            w, l, ng, nets, gate = item
+            if last == "device":
+                x += HOLD_GAP
+            pcell = "nmosHV" if kind == "n" else "pmosHV"
+            x = hold_mos(drawing, channel, pcell, x, edge, w, l, ng, nets, gate)
+            last = "device"
+    return x, edge
+
+
+def resistor_bank(drawing, channel, pcell, x, base, w, l, chains, columns, tie=None):
+    """Straight segments side by side, joined in series into chains.
+
+    columns names the chain of each column from the left ("" for a dummy,
+    tied to tie at both heads). Each chain runs up its first column, and
+    neighbours are joined on Metal1 and others on Metal2 over the heads
+    between. Both ends of a chain are at the bottom and go to the channel.
+    Returns the right edge of the poly.
+    """
+    pitch = w + HOLD_RES_GAP
+    heads = []
+    for column in range(len(columns)):
+        variant, local = drawing.place(pcell, x + column * pitch, base, w=f"{w:g}u", l=f"{l:g}u", b="0")
+        bottom, top = drawing.shapes(variant, local, "Metal1")
+        heads.append((bottom, top))
+
+    for name, (first, last) in chains.items():
+        members = [index for index, owner in enumerate(columns) if owner == name]
+        if len(members) % 2:
+            fail(f"chain {name} has an odd number of segments")
+        for step in range(len(members) - 1):
+            left, right = members[step], members[step + 1]
+            end = 1 if step % 2 == 0 else 0
+            a, b = heads[left][end], heads[right][end]
+            if right == left + 1:
+                drawing.rect("Metal1", a.left, a.bottom, b.right, a.top)
+            else:
+                y = a.center().y
+                for head in (a, b):
+                    drawing.rect("Via1", head.center().x - 0.095, y - 0.095, head.center().x + 0.095, y + 0.095)
+                    drawing.rect("Metal2", head.center().x - 0.145, y - 0.145, head.center().x + 0.145, y + 0.145)
+                drawing.rect("Metal2", a.center().x, y - 0.15, b.center().x, y + 0.15)
+        for net, column in ((first, members[0]), (last, members[-1])):
+            head = heads[column][0]
+            channel.pin(net, head.center().x, head.center().y, "Metal1")
+
+    # dummies, both heads on the tie net
+    for column, owner in enumerate(columns):
+        if owner:
+            continue
+        bottom, top = heads[column]
+        side = -1 if column == 0 else 1
+        rail = bottom.center().x + side * (w / 2 + 0.6)
+        drawing.rect("Metal1", min(rail, bottom.left) - 0.1, bottom.bottom, max(rail, bottom.right) + 0.1, bottom.top)
+        drawing.rect("Metal1", min(rail, top.left) - 0.1, top.bottom, max(rail, top.right) + 0.1, top.top)
+        drawing.rect("Metal1", rail - 0.1, bottom.bottom, rail + 0.1, top.top)
+        channel.pin(tie, bottom.center().x, bottom.center().y, "Metal1")
+    return x + (len(columns) - 1) * pitch + w
+
+
+def pnp_array(drawing, channel, x, y):
+    """3 x 3 pnpMPA, the unit emitter A in the middle, eight on E around it.
+
+    Bases and collectors go to VSS_SENSE on Metal1. E is a Metal2 ring
+    through the outer emitters, and A leaves the middle on Metal3.
+    Returns the right edge.
+    """
+    pitch_x, pitch_y = HOLD_PNP_PITCH
+    centre_x, centre_y = x + 2.95 + pitch_x, y + 3.21 + pitch_y
+    for row in (-1, 0, 1):
+        for column in (-1, 0, 1):
+            cx, cy = centre_x + column * pitch_x, centre_y + row * pitch_y
+            drawing.place("pnpMPA", cx, cy, w="1u", l="2u")
+
+            # base ring to collector ring, and collector to the next one
+            drawing.rect("Metal1", cx - 2.5, cy - 0.3, cx - 1.3, cy + 0.3)
+            if column < 1:
+                drawing.rect("Metal1", cx + 2.7, cy - 1.0, cx + pitch_x - 2.7, cy + 1.0)
+            if row < 1:
+                drawing.rect("Metal1", cx - 1.0, cy + 2.9, cx + 1.0, cy + pitch_y - 2.9)
+
+            # emitter up to Metal2
+            drawing.rect("Metal2", cx - 0.48, cy - 0.98, cx + 0.48, cy + 0.98)
+            drawing.cuts("Via1", cx - 0.48, cy - 0.98, cx + 0.48, cy + 0.98)
+
+    # E ring, A out through it on Metal3
+    left, right = centre_x - pitch_x, centre_x + pitch_x
+    bottom, top = centre_y - pitch_y, centre_y + pitch_y
+    for xs in (left, right):
+        drawing.rect("Metal2", xs - 0.3, bottom, xs + 0.3, top)
+    for ys in (bottom, top):
+        drawing.rect("Metal2", left, ys - 0.3, right, ys + 0.3)
+    drawing.rect("Via2", centre_x - 0.095, centre_y - 0.095, centre_x + 0.095, centre_y + 0.095)
+    drawing.rect("Metal3", centre_x - 0.15, centre_y - 0.15, centre_x + 0.15, centre_y + 0.15)
+    channel.pin("A", centre_x, centre_y, "Metal3")
+    exit_x = centre_x + pitch_x / 2
+    drawing.rect("Via2", exit_x - 0.095, bottom - 0.095, exit_x + 0.095, bottom + 0.095)
+    drawing.rect("Metal3", exit_x - 0.15, bottom - 0.15, exit_x + 0.15, bottom + 0.15)
+    channel.pin("E", exit_x, bottom, "Metal3")
+    ring_bottom = centre_y - pitch_y - 3.01
+    channel.pin("VSS_SENSE", centre_x - pitch_x, ring_bottom + 0.1, "Metal1")
+    return centre_x + pitch_x + 2.95
+
+
+def mim(drawing, channel, x, top, w, l, plates):
+    """One cap_cmim hanging from top, its plates taken up to the channel on Metal3.
+
+    plates names the top and bottom plate nets. Returns the right edge of
+    the bottom plate.
+    """
+    upper, lower = plates
+    y = top - 3.5 - l
+    drawing.place("cmim", x + 0.6, y, anchor="MIM", w=f"{w:g}u", l=f"{l:g}u")
+    mim_left, mim_right, mim_top = x + 0.6, x + 0.6 + w, y + l
+
+    # bottom plate tab to Metal3
+    drawing.rect("Metal5", mim_left + 1.0, mim_top, mim_left + 3.0, mim_top + 2.4)
+    drawing.via_stack("Metal3", "Metal5", mim_left + 1.0, mim_top + 1.0, mim_left + 3.0, mim_top + 2.4)
+    channel.pin(lower, mim_left + 2.0, mim_top + 1.7, "Metal3")
+
+    # top plate over a landing beside the bottom plate, down to Metal3
+    drawing.rect("TopMetal1", mim_right - 4.0, mim_top - 3.0, mim_right - 1.0, mim_top + 3.4)
+    drawing.via_stack("Metal5", "TopMetal1", mim_right - 4.0, mim_top + 1.6, mim_right - 1.0, mim_top + 3.4)
+    drawing.via_stack("Metal3", "Metal5", mim_right - 3.0, mim_top + 2.0, mim_right - 2.0, mim_top + 3.0)
+    channel.pin(upper, mim_right - 2.5, mim_top + 2.5, "Metal3")
+    return mim_right + 0.6
+
+
+def draw_hold():
+    drawing = Drawing("nicrail_hold")
+    channel = Channel(drawing, HOLD_TRACKS, HOLD_NMOS_TOP + 1.2)
+
+    # -----------------------------------------------------------------------
+    # NMOS row below the channel
+    # -----------------------------------------------------------------------
+    load_d1 = (2.0, 4.0, 1, ("D1", "VSS"), "D1")
+    load_d2 = (2.0, 4.0, 1, ("D2", "VSS"), "D2")
+    cross_1 = (1.5, 4.0, 1, ("D1", "VSS"), "D2")
+    cross_2 = (1.5, 4.0, 1, ("D2", "VSS"), "D1")
+    load_dummy = (2.0, 4.0, 1, ("VSS",), "VSS")
+    nmos_right, nmos_edge = hold_row(drawing, channel, "n", [
+        "tap",
+        (2.0, 4.0, 1, ("NB", "VSS"), "NB"),                  # Mnb
+        (2.0, 4.0, 1, ("PB", "VSS"), "NB"),                  # Mnbo
+        (2.0, 1.0, 1, ("Y", "VSS"), "Z"),                    # Ma
+        (10.0, 1.0, 1, ("PB", "Z"), "Y"),                    # Mb
+        "tap",
+        load_dummy, load_d1, load_d2, cross_1, cross_2,
+        "tap",
+        cross_2, cross_1, load_d2, load_d1, load_dummy,
+        "tap",
+        (4.0, 2.0, 1, ("D3", "VSS"), "D3"),                  # Mn3
+        (4.0, 2.0, 1, ("D4", "VSS"), "D4"),                  # Mn4
+        (4.0, 2.0, 1, ("P3", "P3E"), "D3"),                  # Mn3o
+        (4.0, 1.0, 1, ("P3E", "VSS"), "X"),                  # Men
+        "tap",
+        (40.0, 2.0, 10, ("S4", "GATE"), "D4"),               # Mn4o
+        (1.0, 2.0, 1, ("HOLD", "VSS"), "D4"),                # Mhs
+        (2.0, 0.5, 1, ("UV", "VSS"), "HOLD"),                # Mdn
+        "tap",
+        (100.0, 0.45, 10, ("SL", "GATE"), "UV"),             # Ms
+        (10.0, 0.5, 1, ("UV", "VSS"), "SL"),                 # Mlim
+        "tap",
+    ])
+    drawing.rect("ThickGateOx", -0.8, nmos_edge - HOLD_NMOS_TAP - 0.8, nmos_right + 0.8, nmos_edge + 0.8)
+
+    # -----------------------------------------------------------------------
+    # PMOS row above the channel
+    # -----------------------------------------------------------------------
+    pair_1 = (5.0, 1.0, 1, ("D1", "S1"), "A")
+    pair_2 = (5.0, 1.0, 1, ("D2", "S1"), "B")
+    pair_dummy = (5.0, 1.0, 1, ("VDD",), "VDD")
+    out_3 = (12.5, 1.0, 2, ("S2", "D3"), "D2")
+    out_4 = (12.5, 1.0, 2, ("S2", "D4"), "D1")
+    out_dummy = (12.5, 1.0, 2, ("VDD",), "VDD")
+    pmos_right, pmos_edge = hold_row(drawing, channel, "p", [
+        "tap",
+        (4.0, 2.0, 1, ("PB", "VDD"), "PB"),                  # Mpb
+        (4.0, 2.0, 1, ("S1", "VDD"), "PB"),                  # Mt1
+        (4.0, 2.0, 1, ("S2", "VDD"), "PB"),                  # Mt2
+        "tap",
+        pair_dummy, pair_1, pair_2, pair_2, pair_1, pair_dummy,
+        "tap",
+        out_dummy, out_3, out_4, out_4, out_3,
+        "tap",
+        out_3, out_4, out_4, out_3, out_dummy,
+        "tap",
+        (4.0, 2.0, 1, ("P3", "VDD"), "P3"),                  # Mp3
+        (8.0, 2.0, 1, ("HOLD", "VDD"), "P3"),                # Mhf
+        (2.0, 1.0, 1, ("UV", "VDD"), "HOLD"),                # Mup
+        "tap",
+        (40.0, 2.0, 10, ("VDD", "GATE"), "P3"),              # Mp3o
+        "tap",
+    ])
+    well = (-1.0, pmos_edge - 0.9, pmos_right + 1.0, pmos_edge + HOLD_PMOS_TAP + 0.9)
+    drawing.rect("NWell", *well)
+    drawing.rect("ThickGateOx", *well)
+
+    # -----------------------------------------------------------------------
+    # Resistors and the trip reference above the channel
+    # -----------------------------------------------------------------------
+    base = channel.top + 1.6
+    x = max(nmos_right, pmos_right) + 4.0
+    x = resistor_bank(drawing, channel, "rhigh", x, base, 0.5, 62.0, {"Rb": ("VDD", "NB")}, ["Rb"] * 68) + HOLD_GROUP_GAP
+    x = resistor_bank(drawing, channel, "rhigh", x, base, 1.0, 67.6, {"Ry": ("GATE", "Y")}, ["Ry"] * 10) + HOLD_GROUP_GAP
+    x = resistor_bank(drawing, channel, "rhigh", x, base, 0.5, 77.5, {"Rhf": ("HOLD", "VSS")}, ["Rhf"] * 20) + HOLD_GROUP_GAP
+    x = resistor_bank(drawing, channel, "rppd", x, base, 1.0, 77.5, {"Rz": ("Z", "VSS")}, ["Rz"] * 2) + HOLD_GROUP_GAP
+    x = resistor_bank(drawing, channel, "rppd", x, base, 1.0, 18.5, {"R4": ("S4", "VSS")}, ["R4"] * 2) + HOLD_GROUP_GAP
+    x = resistor_bank(drawing, channel, "rppd", x, base, 1.0, 9.0, {"Rs": ("SL", "VSS")}, ["Rs"] * 2) + HOLD_GROUP_GAP
+
+    # trip reference on its own substrate, tied to VSS_SENSE
+    reference = x + 1.0
+    x = resistor_bank(drawing, channel, "rhigh", reference + 2.0, base, 1.0, 59.375, {"Rtop": ("VDD_SENSE", "X")}, ["Rtop"] * 16) + HOLD_GROUP_GAP
+    x = resistor_bank(drawing, channel, "rhigh", x, base, 1.0, 67.5, {"Rsh": ("X", "VSS_SENSE")}, ["Rsh"] * 6) + HOLD_GROUP_GAP
+    x = resistor_bank(drawing, channel, "rhigh", x + 0.6, base, 0.5, 62.0,
+                      {"R2a": ("X", "A"), "R2b": ("X", "B")},
+                      [""] + ["R2a", "R2b", "R2b", "R2a"] * 5 + [""], tie="VSS_SENSE") + HOLD_GROUP_GAP + 0.6
+    x = resistor_bank(drawing, channel, "rhigh", x, base, 0.5, 41.5, {"R1": ("B", "E")}, ["R1"] * 2) + HOLD_GROUP_GAP
+    x = pnp_array(drawing, channel, x, base)
+    drawing.rect("DigiBnd", reference, base - 1.4, x + 1.0, base + 68.5)
+
+    # -----------------------------------------------------------------------
+    # Capacitors below the channel
+    # -----------------------------------------------------------------------
+    x = max(nmos_right, pmos_right) + 4.0
+    top = channel.bottom - 1.0
+    for width, plates in ((72.8, ("VDD", "GATE")), (72.8, ("VDD", "GATE")),
+                          (39.0, ("VDD", "NB")), (62.0, ("X", "VSS_SENSE")), (32.0, ("VDD_SENSE", "X"))):
+        x = mim(drawing, channel, x, top, width, width, plates) + 1.0
+
+    channel.draw()
+    drawing.write()
+
+
+# ===========================================================================
 # Main
 # ===========================================================================
 
@@ -584,6 +955,7 @@ CELLS = {
     "nicrail_steer":   draw_steer,
     "nicrail_clamp":   draw_clamp,
     "nicrail_trigger": draw_trigger,
+    "nicrail_hold":    draw_hold,
 }
 
 
