@@ -729,8 +729,9 @@ def resistor_bank(drawing, channel, pcell, x, base, w, l, chains, columns, tie=N
     columns names the chain of each column from the left ("" for a dummy,
     tied to tie at both heads). Each chain runs up its first column, and
     neighbours are joined on Metal1 and others on Metal2 over the heads
-    between. Both ends of a chain are at the bottom and go to the channel.
-    Returns the right edge of the poly.
+    between. The top end of an odd chain comes down a Metal1 rail on the
+    right, so it must end in the last column. Returns the right edge of
+    the poly.
     """
     pitch = w + HOLD_RES_GAP
     heads = []
@@ -741,8 +742,8 @@ def resistor_bank(drawing, channel, pcell, x, base, w, l, chains, columns, tie=N
 
     for name, (first, last) in chains.items():
         members = [index for index, owner in enumerate(columns) if owner == name]
-        if len(members) % 2:
-            fail(f"chain {name} has an odd number of segments")
+        if len(members) % 2 and members[-1] != len(columns) - 1:
+            fail(f"chain {name} has an odd number of segments and ends inside the group")
         for step in range(len(members) - 1):
             left, right = members[step], members[step + 1]
             end = 1 if step % 2 == 0 else 0
@@ -755,9 +756,15 @@ def resistor_bank(drawing, channel, pcell, x, base, w, l, chains, columns, tie=N
                     drawing.rect("Via1", head.center().x - 0.095, y - 0.095, head.center().x + 0.095, y + 0.095)
                     drawing.rect("Metal2", head.center().x - 0.145, y - 0.145, head.center().x + 0.145, y + 0.145)
                 drawing.rect("Metal2", a.center().x, y - 0.15, b.center().x, y + 0.15)
-        for net, column in ((first, members[0]), (last, members[-1])):
-            head = heads[column][0]
-            channel.pin(net, head.center().x, head.center().y, "Metal1")
+        channel.pin(first, heads[members[0]][0].center().x, heads[members[0]][0].center().y, "Metal1")
+        bottom, top = heads[members[-1]]
+        if len(members) % 2:
+            rail = top.right + 0.6
+            drawing.rect("Metal1", top.left, top.bottom, rail + 0.1, top.top)
+            drawing.rect("Metal1", rail - 0.1, bottom.bottom, rail + 0.1, top.top)
+            channel.pin(last, rail, bottom.center().y, "Metal1")
+        else:
+            channel.pin(last, bottom.center().x, bottom.center().y, "Metal1")
 
     # dummies, both heads on the tie net
     for column, owner in enumerate(columns):
@@ -817,28 +824,27 @@ def pnp_array(drawing, channel, x, y):
     return centre_x + pitch_x + 2.95
 
 
-def mim(drawing, channel, x, top, w, l, plates):
-    """One cap_cmim hanging from top, its plates taken up to the channel on Metal3.
+def mim(drawing, channel, x, bottom, w, l, plates):
+    """One cap_cmim over the resistors, its plates taken down to the channel on Metal3.
 
     plates names the top and bottom plate nets. Returns the right edge of
     the bottom plate.
     """
     upper, lower = plates
-    y = top - 3.5 - l
-    drawing.place("cmim", x + 0.6, y, anchor="MIM", w=f"{w:g}u", l=f"{l:g}u")
-    mim_left, mim_right, mim_top = x + 0.6, x + 0.6 + w, y + l
+    drawing.place("cmim", x + 0.6, bottom, anchor="MIM", w=f"{w:g}u", l=f"{l:g}u")
+    left, right = x + 0.6, x + 0.6 + w
 
     # bottom plate tab to Metal3
-    drawing.rect("Metal5", mim_left + 1.0, mim_top, mim_left + 3.0, mim_top + 2.4)
-    drawing.via_stack("Metal3", "Metal5", mim_left + 1.0, mim_top + 1.0, mim_left + 3.0, mim_top + 2.4)
-    channel.pin(lower, mim_left + 2.0, mim_top + 1.7, "Metal3")
+    drawing.rect("Metal5", left + 1.0, bottom - 3.0, left + 3.0, bottom)
+    drawing.via_stack("Metal3", "Metal5", left + 1.0, bottom - 3.0, left + 3.0, bottom - 1.6)
+    channel.pin(lower, left + 2.0, bottom - 2.3, "Metal3")
 
-    # top plate over a landing beside the bottom plate, down to Metal3
-    drawing.rect("TopMetal1", mim_right - 4.0, mim_top - 3.0, mim_right - 1.0, mim_top + 3.4)
-    drawing.via_stack("Metal5", "TopMetal1", mim_right - 4.0, mim_top + 1.6, mim_right - 1.0, mim_top + 3.4)
-    drawing.via_stack("Metal3", "Metal5", mim_right - 3.0, mim_top + 2.0, mim_right - 2.0, mim_top + 3.0)
-    channel.pin(upper, mim_right - 2.5, mim_top + 2.5, "Metal3")
-    return mim_right + 0.6
+    # top plate over a landing below the bottom plate, down to Metal3
+    drawing.rect("TopMetal1", right - 4.0, bottom - 3.4, right - 1.0, bottom + 3.0)
+    drawing.via_stack("Metal5", "TopMetal1", right - 4.0, bottom - 3.4, right - 1.0, bottom - 1.6)
+    drawing.via_stack("Metal3", "Metal5", right - 3.0, bottom - 3.0, right - 2.0, bottom - 2.0)
+    channel.pin(upper, right - 2.5, bottom - 2.5, "Metal3")
+    return right + 0.6
 
 
 def draw_hold():
@@ -920,8 +926,8 @@ def draw_hold():
     x = resistor_bank(drawing, channel, "rhigh", x, base, 1.0, 67.6, {"Ry": ("GATE", "Y")}, ["Ry"] * 10) + HOLD_GROUP_GAP
     x = resistor_bank(drawing, channel, "rhigh", x, base, 0.5, 77.5, {"Rhf": ("HOLD", "VSS")}, ["Rhf"] * 20) + HOLD_GROUP_GAP
     x = resistor_bank(drawing, channel, "rppd", x, base, 1.0, 77.5, {"Rz": ("Z", "VSS")}, ["Rz"] * 2) + HOLD_GROUP_GAP
-    x = resistor_bank(drawing, channel, "rppd", x, base, 1.0, 18.5, {"R4": ("S4", "VSS")}, ["R4"] * 2) + HOLD_GROUP_GAP
-    x = resistor_bank(drawing, channel, "rppd", x, base, 1.0, 9.0, {"Rs": ("SL", "VSS")}, ["Rs"] * 2) + HOLD_GROUP_GAP
+    x = resistor_bank(drawing, channel, "rppd", x, base, 1.0, 37.0, {"R4": ("VSS", "S4")}, ["R4"]) + HOLD_GROUP_GAP
+    x = resistor_bank(drawing, channel, "rppd", x, base, 1.0, 18.0, {"Rs": ("VSS", "SL")}, ["Rs"]) + HOLD_GROUP_GAP
 
     # trip reference on its own substrate, tied to VSS_SENSE
     reference = x + 1.0
@@ -935,13 +941,14 @@ def draw_hold():
     drawing.rect("DigiBnd", reference, base - 1.4, x + 1.0, base + 68.5)
 
     # -----------------------------------------------------------------------
-    # Capacitors below the channel
+    # Capacitors over the resistors
     # -----------------------------------------------------------------------
+    # Cc is drawn as two halves in parallel, because one MIM may not exceed
+    # 5625 um2 (MIM.g). Csh, on VSS_SENSE, lies over the trip reference.
     x = max(nmos_right, pmos_right) + 4.0
-    top = channel.bottom - 1.0
-    for width, plates in ((72.8, ("VDD", "GATE")), (72.8, ("VDD", "GATE")),
-                          (39.0, ("VDD", "NB")), (62.0, ("X", "VSS_SENSE")), (32.0, ("VDD_SENSE", "X"))):
-        x = mim(drawing, channel, x, top, width, width, plates) + 1.0
+    for width, plates in ((72.8, ("VDD", "GATE")), (72.8, ("VDD", "GATE")), (39.0, ("VDD", "NB")),
+                          (32.0, ("VDD_SENSE", "X")), (62.0, ("X", "VSS_SENSE"))):
+        x = mim(drawing, channel, x, base + 3.0, width, width, plates) + 1.0
 
     channel.draw()
     drawing.write()
