@@ -594,7 +594,7 @@ HOLD_RES_GAP   = 1.0      # poly to poly in a resistor bank
 HOLD_GROUP_GAP = 2.5
 HOLD_PNP_PITCH = (6.4, 6.92)
 
-# bottom to top; the order only sets which tracks a wire crosses
+# track order from the bottom, which only sets the crossings
 HOLD_TRACKS = [
     "VSS", "SL", "UV", "HOLD", "S4", "P3E", "P3", "D4", "D3", "S2", "D2", "D1",
     "S1", "Z", "Y", "PB", "NB", "E", "B", "A", "X", "VSS_SENSE", "VDD_SENSE", "GATE", "VDD",
@@ -678,15 +678,14 @@ def hold_mos(drawing, channel, pcell, x, edge, w, l, ng, nets, gate):
     on Metal3. nets names the strips from the left, repeated over the fingers.
     Returns the right edge of the active.
     """
-    finger = w / ng
-    size = dict(w=f"{w:g}u", l=f"{l:g}u", ng=ng)
+    width, length = f"{w:g}u", f"{l:g}u"
     if pcell == "nmosHV":
-        device = mos(drawing, pcell, x, edge - finger, size["w"], size["l"], ng, "top", [0])
+        device = mos(drawing, pcell, x, edge - w / ng, width, length, ng, "top", [0])
         for index, strip in enumerate(device["strips"]):
             channel.pin(nets[index % len(nets)], strip, device["top"], "Metal1")
         channel.pin(gate, device["gates"][0], device["gate_y"], "Metal1")
     else:
-        device = mos(drawing, pcell, x, edge, size["w"], size["l"], ng, "bottom", [0])
+        device = mos(drawing, pcell, x, edge, width, length, ng, "bottom", [0])
         y = device["bottom"] + 0.3
         for index, strip in enumerate(device["strips"]):
             stack13(drawing, strip, y)
@@ -723,8 +722,13 @@ def hold_row(drawing, channel, kind, items):
     return x, edge
 
 
+def segment(length, count):
+    """Length of one of count equal segments, on the 5 nm grid."""
+    return round(length / count / GRID) * GRID
+
+
 def resistor_bank(drawing, channel, pcell, x, base, w, l, chains, columns, tie=None):
-    """Straight segments side by side, joined in series into chains.
+    """Straight segments of length l side by side, joined in series into chains.
 
     columns names the chain of each column from the left ("" for a dummy,
     tied to tie at both heads). Each chain runs up its first column, and
@@ -922,33 +926,45 @@ def draw_hold():
     # -----------------------------------------------------------------------
     base = channel.top + 1.6
     x = max(nmos_right, pmos_right) + 4.0
-    x = resistor_bank(drawing, channel, "rhigh", x, base, 0.5, 62.0, {"Rb": ("VDD", "NB")}, ["Rb"] * 68) + HOLD_GROUP_GAP
-    x = resistor_bank(drawing, channel, "rhigh", x, base, 1.0, 67.6, {"Ry": ("GATE", "Y")}, ["Ry"] * 10) + HOLD_GROUP_GAP
-    x = resistor_bank(drawing, channel, "rhigh", x, base, 0.5, 77.5, {"Rhf": ("HOLD", "VSS")}, ["Rhf"] * 20) + HOLD_GROUP_GAP
-    x = resistor_bank(drawing, channel, "rppd", x, base, 1.0, 77.5, {"Rz": ("Z", "VSS")}, ["Rz"] * 2) + HOLD_GROUP_GAP
-    x = resistor_bank(drawing, channel, "rppd", x, base, 1.0, 37.0, {"R4": ("VSS", "S4")}, ["R4"]) + HOLD_GROUP_GAP
-    x = resistor_bank(drawing, channel, "rppd", x, base, 1.0, 18.0, {"Rs": ("VSS", "SL")}, ["Rs"]) + HOLD_GROUP_GAP
+    for pcell, name, w, l, count, ends in (
+        ("rhigh", "Rb",  0.5, 4216.0, 68, ("VDD", "NB")),
+        ("rhigh", "Ry",  1.0, 676.0,  10, ("GATE", "Y")),
+        ("rhigh", "Rhf", 0.5, 1550.0, 20, ("HOLD", "VSS")),
+        ("rppd",  "Rz",  1.0, 155.0,  2,  ("Z", "VSS")),
+        ("rppd",  "R4",  1.0, 37.0,   1,  ("VSS", "S4")),
+        ("rppd",  "Rs",  1.0, 18.0,   1,  ("VSS", "SL")),
+    ):
+        x = resistor_bank(drawing, channel, pcell, x, base, w, segment(l, count), {name: ends}, [name] * count)
+        x += HOLD_GROUP_GAP
 
     # trip reference on its own substrate, tied to VSS_SENSE
     reference = x + 1.0
-    x = resistor_bank(drawing, channel, "rhigh", reference + 2.0, base, 1.0, 59.375, {"Rtop": ("VDD_SENSE", "X")}, ["Rtop"] * 16) + HOLD_GROUP_GAP
-    x = resistor_bank(drawing, channel, "rhigh", x, base, 1.0, 67.5, {"Rsh": ("X", "VSS_SENSE")}, ["Rsh"] * 6) + HOLD_GROUP_GAP
-    x = resistor_bank(drawing, channel, "rhigh", x + 0.6, base, 0.5, 62.0,
+    x = reference + 2.0
+    for name, w, l, count, ends in (
+        ("Rtop", 1.0, 950.0, 16, ("VDD_SENSE", "X")),
+        ("Rsh",  1.0, 405.0, 6,  ("X", "VSS_SENSE")),
+    ):
+        x = resistor_bank(drawing, channel, "rhigh", x, base, w, segment(l, count), {name: ends}, [name] * count)
+        x += HOLD_GROUP_GAP
+    x = resistor_bank(drawing, channel, "rhigh", x + 0.6, base, 0.5, segment(620.0, 10),
                       {"R2a": ("X", "A"), "R2b": ("X", "B")},
-                      [""] + ["R2a", "R2b", "R2b", "R2a"] * 5 + [""], tie="VSS_SENSE") + HOLD_GROUP_GAP + 0.6
-    x = resistor_bank(drawing, channel, "rhigh", x, base, 0.5, 41.5, {"R1": ("B", "E")}, ["R1"] * 2) + HOLD_GROUP_GAP
-    x = pnp_array(drawing, channel, x, base)
-    drawing.rect("DigiBnd", reference, base - 1.4, x + 1.0, base + 68.5)
+                      [""] + ["R2a", "R2b", "R2b", "R2a"] * 5 + [""], tie="VSS_SENSE")
+    x += HOLD_GROUP_GAP + 0.6
+    x = resistor_bank(drawing, channel, "rhigh", x, base, 0.5, segment(83.0, 2), {"R1": ("B", "E")}, ["R1"] * 2)
+    x = pnp_array(drawing, channel, x + HOLD_GROUP_GAP, base)
+    height = max(segment(l, count) for l, count in ((950.0, 16), (405.0, 6), (620.0, 10), (83.0, 2)))
+    drawing.rect("DigiBnd", reference, base - 1.4, x + 1.0, base + height + 1.0)
 
     # -----------------------------------------------------------------------
     # Capacitors over the resistors
     # -----------------------------------------------------------------------
     # Cc is drawn as two halves in parallel, because one MIM may not exceed
-    # 5625 um2 (MIM.g). Csh, on VSS_SENSE, lies over the trip reference.
+    # 5625 um2 (MIM.g). The divider capacitors lie over the trip reference.
+    half = round(103.0 / 2 ** 0.5 / GRID) * GRID
     x = max(nmos_right, pmos_right) + 4.0
-    for width, plates in ((72.8, ("VDD", "GATE")), (72.8, ("VDD", "GATE")), (39.0, ("VDD", "NB")),
-                          (32.0, ("VDD_SENSE", "X")), (62.0, ("X", "VSS_SENSE"))):
-        x = mim(drawing, channel, x, base + 3.0, width, width, plates) + 1.0
+    for side, plates in ((half, ("VDD", "GATE")), (half, ("VDD", "GATE")), (39.0, ("VDD", "NB")),
+                         (32.0, ("VDD_SENSE", "X")), (62.0, ("X", "VSS_SENSE"))):
+        x = mim(drawing, channel, x, base + 3.0, side, side, plates) + 1.0
 
     channel.draw()
     drawing.write()
