@@ -17,8 +17,9 @@ save v(vdd) v(gate)
 tran 20n 60u
 
 * A gate that never reaches 0.3 V leaves the figure at zero, which fails the row.
-let rail_trip_v = 0
-meas tran rail_trip_v find v(vdd) when v(gate)=0.3 rise=1 td=10u
+let trip = 0
+meas tran trip find v(vdd) when v(gate)=0.3 rise=1 td=10u
+let rail_trip_v = trip
 echo "rail_trip_v = $&rail_trip_v"
 .endc
 .end
