@@ -937,7 +937,9 @@ def draw_hold():
         x = resistor_bank(drawing, channel, pcell, x, base, w, segment(l, count), {name: ends}, [name] * count)
         x += HOLD_GROUP_GAP
 
-    # trip reference on its own substrate, tied to VSS_SENSE
+    # Trip reference. DigiBnd marks its substrate as a net of its own for
+    # extraction, so the PNP collectors and the resistor bodies land on
+    # VSS_SENSE through the collector rings and not on VSS.
     reference = x + 1.0
     x = reference + 2.0
     for name, w, l, count, ends in (
