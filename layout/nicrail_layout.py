@@ -587,9 +587,10 @@ HOLD_TAP_GAP   = 0.8
 HOLD_TRACK     = 0.3      # channel track widths and space
 HOLD_RAIL      = 1.0
 HOLD_TRACK_GAP = 0.5
-HOLD_NMOS_TOP  = 11.0
-HOLD_NMOS_TAP  = 10.0     # tap length of the NMOS row, its tallest finger
+HOLD_ROW_TOP   = 11.0     # active top of both MOS rows
+HOLD_NMOS_TAP  = 10.0     # tap lengths, the tallest finger of each row
 HOLD_PMOS_TAP  = 8.0
+HOLD_ROW_GAP   = 3.0      # NMOS row to PMOS row, for the NWell edge
 HOLD_RES_GAP   = 1.0      # poly to poly in a resistor bank
 HOLD_GROUP_GAP = 2.5
 HOLD_PNP_PITCH = (6.4, 6.92)
@@ -604,7 +605,7 @@ SPACE = {"Metal1": 0.18, "Metal3": 0.21}
 
 
 class Channel:
-    """Metal2 tracks, one a net, reached on Metal1 or Metal3 from above or below."""
+    """Metal2 tracks, one a net, reached on Metal1 from below and Metal3 from above."""
 
     def __init__(self, drawing, nets, bottom):
         self.drawing = drawing
@@ -616,9 +617,20 @@ class Channel:
             y += width + HOLD_TRACK_GAP
         self.bottom, self.top = bottom, y - HOLD_TRACK_GAP
         self.pins = []
+        self.pads = []
+
+    def pad(self, layer, net, x1, y1, x2, y2):
+        """Metal beside the channel that its wires must keep clear of."""
+        self.pads.append((layer, net, db.DBox(x1, y1, x2, y2)))
 
     def pin(self, net, x, y, layer):
         self.pins.append((net, x, y, layer))
+
+    def fall(self, net, x, y):
+        """Pin from Metal1 above the channel, taken down on Metal3."""
+        stack13(self.drawing, x, y)
+        self.pad("Metal3", net, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        self.pin(net, x, y, "Metal3")
 
     def draw(self):
         drawing = self.drawing
@@ -629,6 +641,7 @@ class Channel:
             landing = 0.105 if layer == "Metal1" else 0.15
             wires.append((layer, net, db.DBox(x - half, min(y, centre), x + half, max(y, centre))))
             wires.append((layer, net, db.DBox(x - landing, centre - 0.145, x + landing, centre + 0.145)))
+        wires += self.pads
 
         # Wires of two nets on one layer must keep the metal space.
         for index, (layer, net, box) in enumerate(wires):
@@ -637,7 +650,7 @@ class Channel:
                 if other_layer == layer and other_net != net and grown.overlaps(other):
                     fail(f"{layer} of {net} at {box} runs into {other_net} at {other}")
 
-        for layer, net, box in wires:
+        for layer, net, box in wires[:len(wires) - len(self.pads)]:
             drawing.rect(layer, box.left, box.bottom, box.right, box.top)
         for net, x, y, layer in self.pins:
             centre = self.track[net][0]
@@ -671,55 +684,41 @@ def stack13(drawing, x, y):
 
 
 def hold_mos(drawing, channel, pcell, x, edge, w, l, ng, nets, gate):
-    """One device of a MOS row, its strips and gate taken to the channel.
+    """One device hanging below the channel from its active top at edge.
 
-    An NMOS hangs below the channel from its active top at edge and reaches
-    it on Metal1, a PMOS stands above it on its active bottom and reaches it
-    on Metal3. nets names the strips from the left, repeated over the fingers.
-    Returns the right edge of the active.
+    The strips and the gate reach the channel on Metal1. nets names the
+    strips from the left, repeated over the fingers. Returns the right
+    edge of the active.
     """
-    width, length = f"{w:g}u", f"{l:g}u"
-    if pcell == "nmosHV":
-        device = mos(drawing, pcell, x, edge - w / ng, width, length, ng, "top", [0])
-        for index, strip in enumerate(device["strips"]):
-            channel.pin(nets[index % len(nets)], strip, device["top"], "Metal1")
-        channel.pin(gate, device["gates"][0], device["gate_y"], "Metal1")
-    else:
-        device = mos(drawing, pcell, x, edge, width, length, ng, "bottom", [0])
-        y = device["bottom"] + 0.3
-        for index, strip in enumerate(device["strips"]):
-            stack13(drawing, strip, y)
-            channel.pin(nets[index % len(nets)], strip, y, "Metal3")
-        stack13(drawing, device["gates"][0], device["gate_y"])
-        channel.pin(gate, device["gates"][0], device["gate_y"], "Metal3")
+    device = mos(drawing, pcell, x, edge - w / ng, f"{w:g}u", f"{l:g}u", ng, "top", [0])
+    for index, strip in enumerate(device["strips"]):
+        channel.pin(nets[index % len(nets)], strip, device["top"], "Metal1")
+    channel.pin(gate, device["gates"][0], device["gate_y"], "Metal1")
     return device["right"]
 
 
-def hold_row(drawing, channel, kind, items):
-    """A MOS row from the left: taps and devices as (pcell args) tuples."""
-    edge = HOLD_NMOS_TOP if kind == "n" else channel.top + 1.3
-    x = 0.0
+def hold_row(drawing, channel, kind, x, items):
+    """A MOS row from x to the right, of taps and (w, l, ng, nets, gate) devices."""
+    pcell, tap, length, net = {
+        "n": ("nmosHV", "ptap1", HOLD_NMOS_TAP, "VSS"),
+        "p": ("pmosHV", "ntap1", HOLD_PMOS_TAP, "VDD"),
+    }[kind]
+    edge = HOLD_ROW_TOP
     last = None
     for item in items:
         if item == "tap":
             x += HOLD_TAP_GAP if last == "device" else 0.0
-            if kind == "n":
-                drawing.place("ptap1", x, edge - HOLD_NMOS_TAP, anchor="Activ", w="1u", l=f"{HOLD_NMOS_TAP:g}u")
-                channel.pin("VSS", x + 0.5, edge - 0.15, "Metal1")
-            else:
-                drawing.place("ntap1", x, edge, anchor="Activ", w="1u", l=f"{HOLD_PMOS_TAP:g}u")
-                stack13(drawing, x + 0.5, edge + 0.4)
-                channel.pin("VDD", x + 0.5, edge + 0.4, "Metal3")
+            drawing.place(tap, x, edge - length, anchor="Activ", w="1u", l=f"{length:g}u")
+            channel.pin(net, x + 0.5, edge - 0.15, "Metal1")
             x += 1.0 + HOLD_TAP_GAP
             last = "tap"
         else:
             w, l, ng, nets, gate = item
             if last == "device":
                 x += HOLD_GAP
-            pcell = "nmosHV" if kind == "n" else "pmosHV"
             x = hold_mos(drawing, channel, pcell, x, edge, w, l, ng, nets, gate)
             last = "device"
-    return x, edge
+    return x
 
 
 def segment(length, count):
@@ -760,15 +759,15 @@ def resistor_bank(drawing, channel, pcell, x, base, w, l, chains, columns, tie=N
                     drawing.rect("Via1", head.center().x - 0.095, y - 0.095, head.center().x + 0.095, y + 0.095)
                     drawing.rect("Metal2", head.center().x - 0.145, y - 0.145, head.center().x + 0.145, y + 0.145)
                 drawing.rect("Metal2", a.center().x, y - 0.15, b.center().x, y + 0.15)
-        channel.pin(first, heads[members[0]][0].center().x, heads[members[0]][0].center().y, "Metal1")
+        channel.fall(first, heads[members[0]][0].center().x, heads[members[0]][0].center().y)
         bottom, top = heads[members[-1]]
         if len(members) % 2:
             rail = top.right + 0.6
             drawing.rect("Metal1", top.left, top.bottom, rail + 0.1, top.top)
             drawing.rect("Metal1", rail - 0.1, bottom.bottom, rail + 0.1, top.top)
-            channel.pin(last, rail, bottom.center().y, "Metal1")
+            channel.fall(last, rail, bottom.center().y)
         else:
-            channel.pin(last, bottom.center().x, bottom.center().y, "Metal1")
+            channel.fall(last, bottom.center().x, bottom.center().y)
 
     # dummies, both heads on the tie net
     for column, owner in enumerate(columns):
@@ -780,15 +779,15 @@ def resistor_bank(drawing, channel, pcell, x, base, w, l, chains, columns, tie=N
         drawing.rect("Metal1", min(rail, bottom.left) - 0.1, bottom.bottom, max(rail, bottom.right) + 0.1, bottom.top)
         drawing.rect("Metal1", min(rail, top.left) - 0.1, top.bottom, max(rail, top.right) + 0.1, top.top)
         drawing.rect("Metal1", rail - 0.1, bottom.bottom, rail + 0.1, top.top)
-        channel.pin(tie, bottom.center().x, bottom.center().y, "Metal1")
+        channel.fall(tie, bottom.center().x, bottom.center().y)
     return x + (len(columns) - 1) * pitch + w
 
 
 def pnp_array(drawing, channel, x, y):
     """3 x 3 pnpMPA, the unit emitter A in the middle, eight on E around it.
 
-    Bases and collectors go to VSS_SENSE on Metal1. E is a Metal2 ring
-    through the outer emitters, and A leaves the middle on Metal3.
+    Bases and collectors are joined to VSS_SENSE on Metal1. E is a Metal2
+    ring through the outer emitters, and A leaves the middle on Metal3.
     Returns the right edge.
     """
     pitch_x, pitch_y = HOLD_PNP_PITCH
@@ -824,7 +823,7 @@ def pnp_array(drawing, channel, x, y):
     drawing.rect("Metal3", exit_x - 0.15, bottom - 0.15, exit_x + 0.15, bottom + 0.15)
     channel.pin("E", exit_x, bottom, "Metal3")
     ring_bottom = centre_y - pitch_y - 3.01
-    channel.pin("VSS_SENSE", centre_x - pitch_x, ring_bottom + 0.1, "Metal1")
+    channel.fall("VSS_SENSE", centre_x - pitch_x, ring_bottom + 0.175)
     return centre_x + pitch_x + 2.95
 
 
@@ -841,29 +840,31 @@ def mim(drawing, channel, x, bottom, w, l, plates):
     # bottom plate tab to Metal3
     drawing.rect("Metal5", left + 1.0, bottom - 3.0, left + 3.0, bottom)
     drawing.via_stack("Metal3", "Metal5", left + 1.0, bottom - 3.0, left + 3.0, bottom - 1.6)
+    channel.pad("Metal3", lower, left + 1.0, bottom - 3.0, left + 3.0, bottom - 1.6)
     channel.pin(lower, left + 2.0, bottom - 2.3, "Metal3")
 
     # top plate over a landing below the bottom plate, down to Metal3
     drawing.rect("TopMetal1", right - 4.0, bottom - 3.4, right - 1.0, bottom + 3.0)
     drawing.via_stack("Metal5", "TopMetal1", right - 4.0, bottom - 3.4, right - 1.0, bottom - 1.6)
     drawing.via_stack("Metal3", "Metal5", right - 3.0, bottom - 3.0, right - 2.0, bottom - 2.0)
+    channel.pad("Metal3", upper, right - 3.0, bottom - 3.0, right - 2.0, bottom - 2.0)
     channel.pin(upper, right - 2.5, bottom - 2.5, "Metal3")
     return right + 0.6
 
 
 def draw_hold():
     drawing = Drawing("nicrail_hold")
-    channel = Channel(drawing, HOLD_TRACKS, HOLD_NMOS_TOP + 1.2)
+    channel = Channel(drawing, HOLD_TRACKS, HOLD_ROW_TOP + 1.2)
 
     # -----------------------------------------------------------------------
-    # NMOS row below the channel
+    # MOS rows below the channel
     # -----------------------------------------------------------------------
     load_d1 = (2.0, 4.0, 1, ("D1", "VSS"), "D1")
     load_d2 = (2.0, 4.0, 1, ("D2", "VSS"), "D2")
     cross_1 = (1.5, 4.0, 1, ("D1", "VSS"), "D2")
     cross_2 = (1.5, 4.0, 1, ("D2", "VSS"), "D1")
     load_dummy = (2.0, 4.0, 1, ("VSS",), "VSS")
-    nmos_right, nmos_edge = hold_row(drawing, channel, "n", [
+    nmos_right = hold_row(drawing, channel, "n", 0.0, [
         "tap",
         (2.0, 4.0, 1, ("NB", "VSS"), "NB"),                  # Mnb
         (2.0, 4.0, 1, ("PB", "VSS"), "NB"),                  # Mnbo
@@ -887,18 +888,15 @@ def draw_hold():
         (10.0, 0.5, 1, ("UV", "VSS"), "SL"),                 # Mlim
         "tap",
     ])
-    drawing.rect("ThickGateOx", -0.8, nmos_edge - HOLD_NMOS_TAP - 0.8, nmos_right + 0.8, nmos_edge + 0.8)
 
-    # -----------------------------------------------------------------------
-    # PMOS row above the channel
-    # -----------------------------------------------------------------------
     pair_1 = (5.0, 1.0, 1, ("D1", "S1"), "A")
     pair_2 = (5.0, 1.0, 1, ("D2", "S1"), "B")
     pair_dummy = (5.0, 1.0, 1, ("VDD",), "VDD")
     out_3 = (12.5, 1.0, 2, ("S2", "D3"), "D2")
     out_4 = (12.5, 1.0, 2, ("S2", "D4"), "D1")
     out_dummy = (12.5, 1.0, 2, ("VDD",), "VDD")
-    pmos_right, pmos_edge = hold_row(drawing, channel, "p", [
+    pmos_left = nmos_right + HOLD_ROW_GAP
+    pmos_right = hold_row(drawing, channel, "p", pmos_left, [
         "tap",
         (4.0, 2.0, 1, ("PB", "VDD"), "PB"),                  # Mpb
         (4.0, 2.0, 1, ("S1", "VDD"), "PB"),                  # Mt1
@@ -917,15 +915,14 @@ def draw_hold():
         (40.0, 2.0, 10, ("VDD", "GATE"), "P3"),              # Mp3o
         "tap",
     ])
-    well = (-1.0, pmos_edge - 0.9, pmos_right + 1.0, pmos_edge + HOLD_PMOS_TAP + 0.9)
-    drawing.rect("NWell", *well)
-    drawing.rect("ThickGateOx", *well)
+    drawing.rect("NWell", pmos_left - 1.0, HOLD_ROW_TOP - HOLD_PMOS_TAP - 0.9, pmos_right + 1.0, HOLD_ROW_TOP + 0.9)
+    drawing.rect("ThickGateOx", -0.8, HOLD_ROW_TOP - HOLD_NMOS_TAP - 0.8, pmos_right + 1.0, HOLD_ROW_TOP + 0.9)
 
     # -----------------------------------------------------------------------
     # Resistors and the trip reference above the channel
     # -----------------------------------------------------------------------
     base = channel.top + 1.6
-    x = max(nmos_right, pmos_right) + 4.0
+    x = 0.0
     for pcell, name, w, l, count, ends in (
         ("rhigh", "Rb",  0.5, 4216.0, 68, ("VDD", "NB")),
         ("rhigh", "Ry",  1.0, 676.0,  10, ("GATE", "Y")),
@@ -963,10 +960,10 @@ def draw_hold():
     # Cc is drawn as two halves in parallel, because one MIM may not exceed
     # 5625 um2 (MIM.g). The divider capacitors lie over the trip reference.
     half = round(103.0 / 2 ** 0.5 / GRID) * GRID
-    x = max(nmos_right, pmos_right) + 4.0
+    x = -0.6
     for side, plates in ((half, ("VDD", "GATE")), (half, ("VDD", "GATE")), (39.0, ("VDD", "NB")),
                          (32.0, ("VDD_SENSE", "X")), (62.0, ("X", "VSS_SENSE"))):
-        x = mim(drawing, channel, x, base + 3.0, side, side, plates) + 1.0
+        x = mim(drawing, channel, x, base + 3.5, side, side, plates) + 1.0
 
     channel.draw()
     drawing.write()
