@@ -12,7 +12,7 @@ export PDK_ROOT
 LAYOUT_CELLS := nicrail_steer nicrail_clamp nicrail_trigger nicrail_hold
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-.PHONY: all venv test zap signoff sim plots layout clean
+.PHONY: all venv test zap signoff sim plots layout crossings clean
 
 all: test
 
@@ -54,6 +54,21 @@ layout: $(LAYOUT_GDS)
 
 build/layout/%.gds: layout/nicrail_layout.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cells=$* -r $<
+
+# ---------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# ---------------------------------------------------------------------------
+
+CROSSINGS := crossings/nicrail_crossings.toml
+CROSSING_CORNERS := slow_cold fast_hot_low fast_wcs_passives slow_bcs_passives
+CROSSING_BENCHES := steer_vf clamp_iv trigger_ontime hold_settle
+
+crossings: venv
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
 
 # ---------------------------------------------------------------------------
 # Datasheet plots
