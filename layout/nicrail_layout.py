@@ -454,6 +454,7 @@ def draw_trigger():
     rail_vdd   = (29.6, 31.6)
     res_low    = 33.0
     res_high   = 34.5
+    leak_base  = 37.0
 
     # rails and taps
     drawing.via_stack("Metal1", "Metal2", 0.0, rail_vss[0], right, rail_vss[1])
@@ -574,6 +575,40 @@ def draw_trigger():
     drawing.wire("Metal3", x - 0.15, y, 28.65, y, 0.4)
     drawing.wire("Metal3", 28.5, 11.8, 28.5, y + 0.2, 0.4)
     drawing.via_stack("Metal2", "Metal3", 28.35, tracks["DETECT"] - 0.15, 28.65, tracks["DETECT"] + 0.15)
+
+    # ---------------------------------------------------------------------
+    # STAGE1 leak
+    # ---------------------------------------------------------------------
+    # Nine rows of rhigh above the Schmitt stage, in series from STAGE1 at
+    # the left to VSS at the right. STAGE1 is taken straight down on Metal3
+    # to keep the node light.
+    rows = 9
+    heads = []
+    for row in range(rows):
+        variant, local = drawing.place("rhigh", 31.0, leak_base + 1.5 * row, anchor="PolyRes", rotation=3,
+                                       w="0.5u", l=f"{segment(620.0, rows):g}u", b="0")
+        heads.append(drawing.shapes(variant, local, "Metal1"))
+    for row in range(rows - 1):
+        side = 1 if row % 2 == 0 else 0
+        a, b = heads[row][side], heads[row + 1][side]
+        drawing.rect("Metal1", a.left, a.bottom, b.right, b.top)
+
+    # STAGE1 end down to its track
+    head = heads[0][0]
+    x, y = head.center().x, head.center().y
+    drawing.via_stack("Metal1", "Metal3", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    drop_x = mp2["strips"][1] + 0.6
+    drawing.wire("Metal3", x - 0.15, y, drop_x + 0.15, y, 0.4)
+    drawing.wire("Metal3", drop_x, tracks["STAGE1"] - 0.15, drop_x, y + 0.2, 0.3)
+    drawing.rect("Via2", drop_x - 0.095, tracks["STAGE1"] - 0.095, drop_x + 0.095, tracks["STAGE1"] + 0.095)
+
+    # VSS end down the right edge on Metal4
+    head = heads[-1][1]
+    y = head.center().y
+    drawing.rect("Metal1", head.left, head.bottom, right - 0.2, head.top)
+    drawing.via_stack("Metal1", "Metal4", right - 0.7, y - 0.25, right - 0.2, y + 0.25)
+    drawing.via_stack("Metal2", "Metal4", right - 0.7, rail_vss[0] + 0.4, right - 0.2, rail_vss[1] - 0.4)
+    drawing.rect("Metal4", right - 0.7, rail_vss[0] + 0.4, right - 0.2, y + 0.25)
 
     drawing.write()
 
