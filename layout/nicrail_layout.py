@@ -632,7 +632,7 @@ HOLD_PNP_PITCH = (6.4, 6.92)
 
 # track order from the bottom, which only sets the crossings
 HOLD_TRACKS = [
-    "VSS", "SL", "UV", "HOLD", "S4", "P3E", "P3", "D4", "D3", "S2", "D2", "D1",
+    "VSS", "SL", "UV", "HOLDB", "HOLDN", "HOLD", "S4", "P3E", "P3", "D4", "D3", "S2", "D2", "D1",
     "S1", "Z", "Y", "PB", "NB", "E", "B", "A", "X", "VSS_SENSE", "VDD_SENSE", "GATE", "VDD",
 ]
 HOLD_PORTS = ["VDD", "VSS", "VDD_SENSE", "VSS_SENSE", "GATE"]
@@ -917,7 +917,9 @@ def draw_hold():
         "tap",
         (40.0, 2.0, 10, ("S4", "GATE"), "D4"),               # Mn4o
         (1.0, 2.0, 1, ("HOLD", "VSS"), "D4"),                # Mhs
-        (2.0, 0.5, 1, ("UV", "VSS"), "HOLD"),                # Mdn
+        (0.5, 4.0, 1, ("HOLDN", "VSS"), "HOLD"),             # Min
+        (1.0, 2.0, 1, ("HOLDB", "VSS"), "HOLDN"),            # Mbn
+        (2.0, 0.5, 1, ("UV", "VSS"), "HOLDB"),               # Mdn
         "tap",
         (100.0, 0.45, 10, ("SL", "GATE"), "UV"),             # Ms
         (10.0, 0.5, 1, ("UV", "VSS"), "SL"),                 # Mlim
@@ -944,8 +946,10 @@ def draw_hold():
         out_3, out_4, out_4, out_3, out_dummy,
         "tap",
         (4.0, 2.0, 1, ("P3", "VDD"), "P3"),                  # Mp3
-        (8.0, 2.0, 1, ("HOLD", "VDD"), "P3"),                # Mhf
-        (2.0, 1.0, 1, ("UV", "VDD"), "HOLD"),                # Mup
+        (16.0, 2.0, 2, ("HOLD", "VDD"), "P3"),               # Mhf
+        (0.5, 4.0, 1, ("HOLDN", "VDD"), "HOLD"),             # Mip
+        (1.0, 2.0, 1, ("HOLDB", "VDD"), "HOLDN"),            # Mbp
+        (2.0, 1.0, 1, ("UV", "VDD"), "HOLDB"),               # Mup
         "tap",
         (40.0, 2.0, 10, ("VDD", "GATE"), "P3"),              # Mp3o
         "tap",
@@ -964,7 +968,7 @@ def draw_hold():
         ("rhigh", "Rhf", 0.5, 1550.0, 20, ("HOLD", "VSS")),
         ("rppd",  "Rz",  1.0, 155.0,  2,  ("Z", "VSS")),
         ("rppd",  "R4",  1.0, 37.0,   1,  ("VSS", "S4")),
-        ("rppd",  "Rs",  1.0, 18.0,   1,  ("VSS", "SL")),
+        ("rppd",  "Rs",  1.0, 14.3,   1,  ("VSS", "SL")),
     ):
         x = resistor_bank(drawing, channel, pcell, x, base, w, segment(l, count), {name: ends}, [name] * count)
         x += HOLD_GROUP_GAP
@@ -992,12 +996,14 @@ def draw_hold():
     # -----------------------------------------------------------------------
     # Capacitors over the resistors
     # -----------------------------------------------------------------------
-    # Cc is drawn as two halves in parallel, because one MIM may not exceed
-    # 5625 um2 (MIM.g). The divider capacitors lie over the trip reference.
-    half = round(103.0 / 2 ** 0.5 / GRID) * GRID
+    # A capacitor is moved right in 0.5 um steps until both of its plate
+    # wires clear the resistor wires to the channel.
+    falls = [box.center().x for layer, _, box in channel.pads if layer == "Metal3"]
     x = -0.6
-    for side, plates in ((half, ("VDD", "GATE")), (half, ("VDD", "GATE")), (39.0, ("VDD", "NB")),
-                         (32.0, ("VDD_SENSE", "X")), (62.0, ("X", "VSS_SENSE"))):
+    for side, plates in ((72.83, ("VDD", "GATE")), (72.83, ("VDD", "GATE")), (58.0, ("VDD", "NB")),
+                         (14.0, ("VDD", "P3")), (32.0, ("VDD_SENSE", "X")), (62.0, ("X", "VSS_SENSE"))):
+        while any(abs(pin - fall) < 0.6 for pin in (x + 2.6, x + side - 1.9) for fall in falls):
+            x += 0.5
         x = mim(drawing, channel, x, base + 3.5, side, side, plates) + 1.0
 
     channel.draw()
