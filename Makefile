@@ -2,12 +2,17 @@
 # Makefile    nicrail benches, tests and sign-off
 # ---------------------------------------------------------------------------
 
-CONFIG  := signoff/nicrail.toml
-VENV    := build/venv
-PYTHON  := $(VENV)/bin/python
+CONFIG   := signoff/nicrail.toml
+VENV     := build/venv
+PYTHON   := $(VENV)/bin/python
+PDK_ROOT ?= /opt/pdk
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT
 
-.PHONY: all venv test zap signoff sim plots crossings clean
+LAYOUT_CELLS := nicrail_steer nicrail_clamp nicrail_trigger nicrail_hold
+LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+.PHONY: all venv test zap signoff sim plots layout crossings clean
 
 all: test
 
@@ -40,6 +45,15 @@ sim: venv
 
 signoff: venv
 	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+layout: $(LAYOUT_GDS)
+
+build/layout/%.gds: layout/nicrail_layout.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cells=$* -r $<
 
 # ---------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
