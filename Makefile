@@ -12,7 +12,7 @@ export PDK_ROOT
 LAYOUT_CELLS := nicrail_steer nicrail_clamp nicrail_trigger nicrail_hold
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-.PHONY: all venv test zap signoff sim plots layout crossings clean
+.PHONY: all venv test zap signoff sim plots layout layout-png crossings clean
 
 all: test
 
@@ -54,6 +54,10 @@ layout: $(LAYOUT_GDS)
 
 build/layout/%.gds: layout/nicrail_layout.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cells=$* -r $<
+
+# doc/layout.png from the built cells
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py
 
 # ---------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
