@@ -16,7 +16,7 @@ Rfloat1  PAD1 0  1g
 
 .control
 set num_threads=1
-tran 0.5n 2u uic
+tran 2n 2u uic
 
 let rail  = v(vdd) - v(vss)
 let pad   = v(pad0) - v(vss)

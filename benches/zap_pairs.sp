@@ -37,7 +37,7 @@ Rfloat4b PAD1_D 0 1g
 
 .control
 set num_threads=1
-tran 0.5n 1u uic
+tran 2n 1u uic
 
 * every pad is taken against its grounded pin, node 0
 let pad_a = v(pad_a)

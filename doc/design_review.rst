@@ -52,7 +52,11 @@ circuits, and the run that covers it with its result.
        pad, and the clamp is 16000 um to keep the rail low.
      - steer_vf block testbench: PMOS 3.50 to 3.69 V and NMOS 1.83 to
        2.03 V at 1.33 A over -40 to 125 C. zap_pairs: 5.82 V worst pad
-       peak (slow_cold).
+       peak (slow_cold, schematic). The extracted steering netlist was
+       counted device by device: 500 single-finger devices of 10 um
+       (100 PMOS, 400 NMOS), none merged with m or ng, and the extracted
+       clamp has its 320 fingers of 50 um as separate devices. The
+       steering rows of the drawn cell give the same drops within 0.3 mV.
    * - DR3
      - A fast rail climb after time-out re-fired the trigger.
      - high

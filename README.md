@@ -21,10 +21,11 @@ about 4.2 V, set above the highest supply of 3.6 V.
 ```
 
 During a 2 kV zap the trigger holds the clamp gate at the rail for about
-100 ns. The gate-keyed sink then lets the gate fall slowly, so the clamp
-stays on while the discharge decays, and the rail stays near 2 V, below the
-hold level, for the whole discharge (doc/zap_tt.png, drawn by doc/plots.py
-from a fresh zap run at tt on the schematic).
+100 ns. A current-limited release sink then lets the gate fall, so the rail
+climbs at 8 to 10 V/us and reaches the hold level only once the discharge
+is under about 70 mA. The hold loop then keeps the rail near its level until
+the discharge has gone (doc/zap_tt.png, drawn by doc/plots.py from a fresh
+zap run at tt on the schematic).
 
 The steering devices sit at the pads and the ports. The clamp, trigger and
 hold blocks sit behind the rail wire loads, and the hold loop senses the rail
@@ -34,40 +35,70 @@ current.
 ## 1. Results
 
 The table gives the worst figure over the four corners (tt, slow_cold,
-slow_hot, fast_hot) and, for the hold level, over 30 fixed-seed mismatch
-samples at tt. Every figure comes from the schematic, simulated by
-`signoff run signoff/nicrail.toml` on the sources of this commit, and the
-bench named beside it. No block has a layout yet, so no figure is extracted.
+slow_hot, fast_hot) and, where named, over 30 fixed-seed mismatch samples
+at tt. Every figure in it comes from the schematic, in the CI run of
+`signoff run signoff/nicrail.toml` on a clean clone at the commit that
+recorded the range crossings, with the bench named beside it. The macro
+configuration still judges the schematic, because on the extracted leaf
+cells the zap at slow_cold misses its limits (see below).
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
 | Pad peak, 2 kV, four pad zaps, tt | < 6.0 V | 5.50 V | tt | zap_pairs | met |
-| Pad peak, 2 kV, four pad zaps | < 6.0 V | 5.61 V | slow_cold | zap_pairs | met (own stand-in row) |
-| Rail peak, positive 2 kV to VSS | < 5.0 V | 2.43 V | slow_hot | zap | met (own stand-in row) |
-| Pad peak, positive 2 kV to VSS | < 6.0 V | 5.61 V | slow_cold | zap | met (own stand-in row) |
-| Clamp gate rebounds | 0 | 0 | all | zap | met (own stand-in row) |
-| Rail peak, 4 kV (stretch) | < 5.5 V | 7.35 V | fast_hot | zap4k | missed |
-| Rail at 1 mA | 3.8 to 4.6 V | 3.99 to 4.36 V | tt, 30 samples | hold | met |
-| Hold loop phase margin | > 60 deg | 83 deg where measured, no hold state at 1 A (tt) and at slow_cold | slow_hot | stability | unmet |
-| Start-up hold level | 3.8 to 4.6 V | 4.174 V | slow_hot | startup | met (own stand-in row) |
-| Start-up rail peak | < 5.0 V | 9.56 V | tt | startup | missed (own row) |
-| Clamp current after 1 us ramp | < 20 uA | 4.3 uA | fast_hot | ramp | met |
-| Clamp current after 2 V bounce | < 20 uA | 5.7 uA | fast_hot | bounce | met |
-| Clamp current after a 20 ns step, stiff and 100 mA limited | < 20 uA | 100 mA limited | tt, slow_cold | step | missed (own row) |
+| Pad peak, 2 kV, four pad zaps | < 6.0 V | 5.82 V | slow_cold | zap_pairs | met |
+| Rail peak, positive 2 kV to VSS | < 5.0 V | 4.86 V | slow_cold | zap | met |
+| Pad peak, positive 2 kV to VSS | < 6.0 V | 5.82 V | slow_cold | zap | met |
+| Clamp gate rebounds | 0 | 0 | all | zap | met |
+| Rail peak, 2 kV, 30 mismatch samples (own row) | < 5.0 V | 4.89 V | tt | zap | met |
+| Rail peak, 4 kV (stretch) | < 5.5 V | 4.82 V | slow_cold | zap4k | met |
+| Rail at 1 mA, 30 samples | 3.8 to 4.6 V | 3.95 to 4.37 V | tt | hold | met |
+| Rail at 1 mA, corners | 3.8 to 4.6 V | 4.07 to 4.21 V | all | hold | met |
+| Rail after a fired clamp, 100 uA to 1 A (own row) | > 3.8 V | 3.85 V | tt, 1 A | holding | met |
+| Hold loop phase margin, 1 mA to 1 A | > 60 deg | 102.5 deg | slow_cold | stability | met |
+| Same, core decoupling 0 and 1 nF (own row) | > 60 deg | 93.6 deg | slow_cold | stability | met |
+| Start-up hold level | 3.8 to 4.6 V | 4.07 V | slow_cold | startup | met |
+| Start-up rail peak (own row) | < 5.0 V | 4.97 V | slow_cold | startup | met |
+| Clamp current after 1 us ramp | < 20 uA | 9.7 uA | fast_hot | ramp | met |
+| Clamp current after 2 V bounce | < 20 uA | 7.9 uA | fast_hot | bounce | met |
+| Clamp current after a 20 ns step, stiff and limited (own row) | < 20 uA | 27.2 uA | slow_hot | step | missed |
+| Detector settling, step to 4.5 V (own row) | < 30 ns | 36 to 58 ns | all | hold_settle | missed |
 | THD, 3.0 and 3.6 V | < -72 dBc | -80.0 dBc | slow_hot, 3.6 V | thd | met |
 | Pad leakage at 125 C | < 50 nA | 43.6 nA | fast_hot | leakage | met |
-| Standby current, 3.3 V, 27 C | < 4 uA | 1.26 uA | tt | standby | met |
+| Standby current, 3.3 V, 27 C | < 4 uA | 2.53 uA | tt | standby | met |
 | Model against transistors | < 10 % | | | model_check | not built |
 
 The clamp currents are the whole supply current, which bounds the clamp
-current from above and stays measurable once the layout is extracted.
-signoff/pending lists every row that is not met, with its figure and reason,
-and every part of the specification not built yet.
+current from above. The step figure at slow_hot is the hold block's own
+bias, still decaying one microsecond after the release, with the clamp
+gate already at 0.02 V.
+
+The four leaf cells are drawn by layout/nicrail_layout.py, and each has a
+configuration of its own (signoff/nicrail_BLOCK.toml) that ends in SIGNOFF
+PASS: zero DRC errors, an LVS match, and its own row simulated on the
+extracted netlist. The table gives each cell's area and own row, worst
+over the corners, from those runs (extracted layout).
+
+| Cell | Area | Own row | Figure |
+|---|---|---|---|
+| nicrail_steer | 16589 um2 | PMOS and NMOS drop at 1.33 A, at most 3.7 V and 2.1 V | 3.69 V, 2.03 V |
+| nicrail_clamp | 17662 um2 | drop at 2.67 A, gate at drain, at most 4.2 V | 2.06 V |
+| nicrail_trigger | 5045 um2 | on-time for a step to 4.5 V into 40 pF, at least 60 ns | 78.4 ns |
+| nicrail_hold | 37296 um2 | trip level, 3.8 to 4.6 V | 4.36 to 4.48 V |
+
+On the extracted cells, in a run of the macro configuration with the
+layout keys set (stopped before its end, so only the zap benches and the
+bounce finished), the positive 2 kV zap gave 4.68 V on the rail and 5.60 V
+on the pad at tt but 5.09 V and 6.04 V at slow_cold, over the limits. The
+hold-phase peak there is set by the detector's lag, which the wiring
+capacitance of the bias and flag nodes lengthens. signoff/pending lists
+this with every row that is not met, with its figure and reason, and every
+part of the specification not built yet. doc/layout.png shows the four
+cells, drawn by layout/snapshot.py from the built GDS.
 
 ## 2. Set-up
 
-The project needs the `signoff` command on the PATH, ngspice, Python 3 and
-the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off
+The project needs the `signoff` command on the PATH, ngspice, KLayout,
+Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off
 tool, and only a run whose last line is `SIGNOFF PASS` is signed off.
 
 Run the main job, a positive 2 kV zap from PAD0 to VSS at the typical
@@ -79,7 +110,10 @@ Run the tests of the measurement code and the HBM source:
 
     make test
 
-`make signoff` runs the whole sign-off, and `make sim BENCH=hold
+`make layout` writes the four leaf cells to build/layout, and `make
+layout-png` redraws doc/layout.png from them. `make crossings` runs each
+block's shortest testbench at the crossings of the ranges (doc/crossings.rst).
+`make signoff` runs the macro sign-off, and `make sim BENCH=hold
 CORNER=slow_hot` runs one testbench at one corner. `make plots` runs the
 zap and THD testbenches again and redraws doc/zap_tt.png and doc/thd_tt.png
 from those runs.
@@ -92,6 +126,8 @@ The table lists where each part of the design is kept.
 |---|---|
 | circuits/ | one subcircuit a block, and the top level nicrail.sp |
 | benches/ | ngspice testbenches, the HBM source, and the measurement code |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the layout script of the four leaf cells and the PNG script |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the range crossings, run outside CI |
 | tests/ | pytest tests, their inputs in tests/cases, and planted faults in tests/faults |
 | doc/ | the design review table, design notes and plots |
