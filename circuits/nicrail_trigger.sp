@@ -27,7 +27,7 @@ XMNF   VDD     STAGE1 LOWER  VSS  sg13_hv_nmos w=4u   l=0.45u ng=1   $ rising tr
 * STAGE1 leak
 * Below a 0.7 V rail the stack cannot pull STAGE1 down, and the charge
 * left from a firing pulse would hold the driver on. The leak lets STAGE1
-* fall within a few microseconds, and costs nothing while STAGE1 is low.
+* fall within about a microsecond, and costs nothing while STAGE1 is low.
 XRLEAK STAGE1  VSS    VSS    rhigh    w=0.5u l=620u              $ 2 Mohm, small area keeps STAGE1 fast
 
 * ---------------------------------------------------------------------------
