@@ -12,10 +12,14 @@
 * detector reads low at any rail where the emitters conduct. The divider
 * ratio sets the trip at 3.44 bandgap voltages. Every part here returns to
 * VSS_SENSE, so the sense lines carry the divider current only.
+* The capacitors give nearly the DC ratio on a fast rail, so X keeps up on
+* the 9 V/us rise after a zap and the rail stops near the hold level. At
+* the full DC ratio, the release after a 3.6 V step tripped the detector
+* while the bias was boosted, and held the clamp on.
 XRtop  VDD_SENSE X  VSS_SENSE rhigh    w=1u   l=950u   $ 1.41 Mohm
 XRsh   X  VSS_SENSE VSS_SENSE rhigh    w=1u   l=405u   $ 0.6 Mohm, ratio 3.44 with the branch load
-XCtop  VDD_SENSE X             cap_cmim w=32u  l=32u    $ 1.5 pF, fast divider
-XCsh   X  VSS_SENSE            cap_cmim w=62u  l=62u    $ 5.6 pF, small-signal ratio 0.21
+XCtop  VDD_SENSE X             cap_cmim w=35u  l=35u    $ 1.8 pF, fast ratio 0.25 against 0.29 at DC
+XCsh   X  VSS_SENSE            cap_cmim w=62u  l=62u    $ 5.6 pF
 
 XR2a   X  A  VSS_SENSE rhigh w=0.5u l=620u              $ 2 Mohm, forces equal currents
 XR2b   X  B  VSS_SENSE rhigh w=0.5u l=620u              $ matched to R2a
@@ -53,15 +57,15 @@ XRz    Z  VSS VSS rppd         w=1u  l=155u            $ 40 kohm, boost limit
 * ---------------------------------------------------------------------------
 * Preamplifier
 * ---------------------------------------------------------------------------
-* The cross-coupled loads cancel three quarters of the diode conductance
-* for a gain near 6, well short of a latch.
+* The cross-coupled loads cancel four fifths of the diode conductance
+* for a gain near 7, short of a latch with mismatch.
 XMt1   S1 PB VDD VDD sg13_hv_pmos w=4u  l=2u           $ 1:1 tail
 XM1    D1 A  S1  VDD sg13_hv_pmos w=10u l=1u           $ small gate, little coupling from S1
 XM2    D2 B  S1  VDD sg13_hv_pmos w=10u l=1u           $ matched to M1
 XMd1   D1 D1 VSS VSS sg13_hv_nmos w=4u  l=4u           $ diode load
 XMd2   D2 D2 VSS VSS sg13_hv_nmos w=4u  l=4u           $ diode load
-XMx1   D1 D2 VSS VSS sg13_hv_nmos w=3u  l=4u           $ 0.75 of the diode
-XMx2   D2 D1 VSS VSS sg13_hv_nmos w=3u  l=4u           $ 0.75 of the diode
+XMx1   D1 D2 VSS VSS sg13_hv_nmos w=3.2u l=4u          $ 0.8 of the diode
+XMx2   D2 D1 VSS VSS sg13_hv_nmos w=3.2u l=4u          $ 0.8 of the diode
 
 * ---------------------------------------------------------------------------
 * Output transconductor
@@ -85,15 +89,16 @@ XR4    S4   VSS VSS rppd       w=1u   l=37u            $ 10 kohm, caps the sink 
 * ---------------------------------------------------------------------------
 * Release sink
 * ---------------------------------------------------------------------------
-* HOLD rises once four times the source side exceeds a quarter of the sink
-* side, so it is firmly high at balance. Two long inverters square it up
-* before the UV stage, because a flag left halfway after a VSS bounce
+* HOLD rises once four times the source side exceeds half the sink side,
+* so it is firmly high at balance. A quarter of the sink side left it high
+* at a hot 3.6 V rail while the bias was boosted. Two long inverters square
+* it up before the UV stage, because a flag left halfway after a VSS bounce
 * would draw shoot-through in the UV stage. Below the trip UV is a logic
 * high at the rail itself, so Ms clears the gate at a collapsed rail of
 * 0.7 V with no lagging node. Mlim caps Ms near 0.18 mA, which sets the
 * rail slope through the Miller capacitance to 8 to 10 V/us.
 XMhf   HOLD P3  VDD VDD sg13_hv_pmos w=16u l=2u        $ four times the source side
-XMhs   HOLD D4  VSS VSS sg13_hv_nmos w=1u  l=2u        $ a quarter of the sink side against the flag
+XMhs   HOLD D4  VSS VSS sg13_hv_nmos w=2u  l=2u        $ half the sink side against the flag
 XRhf   HOLD VSS VSS rhigh      w=0.5u l=1550u          $ 5 Mohm, flag low with no bias
 XMip   HOLDN HOLD  VDD VDD sg13_hv_pmos w=0.5u l=4u    $ long, little shoot-through
 XMin   HOLDN HOLD  VSS VSS sg13_hv_nmos w=0.5u l=4u    $ long, little shoot-through

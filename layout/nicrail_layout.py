@@ -896,8 +896,8 @@ def draw_hold():
     # -----------------------------------------------------------------------
     load_d1 = (2.0, 4.0, 1, ("D1", "VSS"), "D1")
     load_d2 = (2.0, 4.0, 1, ("D2", "VSS"), "D2")
-    cross_1 = (1.5, 4.0, 1, ("D1", "VSS"), "D2")
-    cross_2 = (1.5, 4.0, 1, ("D2", "VSS"), "D1")
+    cross_1 = (1.6, 4.0, 1, ("D1", "VSS"), "D2")
+    cross_2 = (1.6, 4.0, 1, ("D2", "VSS"), "D1")
     load_dummy = (2.0, 4.0, 1, ("VSS",), "VSS")
     nmos_right = hold_row(drawing, channel, "n", 0.0, [
         "tap",
@@ -916,7 +916,7 @@ def draw_hold():
         (4.0, 1.0, 1, ("P3E", "VSS"), "X"),                  # Men
         "tap",
         (40.0, 2.0, 10, ("S4", "GATE"), "D4"),               # Mn4o
-        (1.0, 2.0, 1, ("HOLD", "VSS"), "D4"),                # Mhs
+        (2.0, 2.0, 1, ("HOLD", "VSS"), "D4"),                # Mhs
         (0.5, 4.0, 1, ("HOLDN", "VSS"), "HOLD"),             # Min
         (1.0, 2.0, 1, ("HOLDB", "VSS"), "HOLDN"),            # Mbn
         (2.0, 0.5, 1, ("UV", "VSS"), "HOLDB"),               # Mdn
@@ -997,12 +997,13 @@ def draw_hold():
     # Capacitors over the resistors
     # -----------------------------------------------------------------------
     # A capacitor is moved right in 0.5 um steps until both of its plate
-    # wires clear the resistor wires to the channel.
+    # tabs, 2 and 3 um wide, clear the wires to the channel.
     falls = [box.center().x for layer, _, box in channel.pads if layer == "Metal3"]
+    falls += [x for _, x, _, layer in channel.pins if layer == "Metal3"]
     x = -0.6
     for side, plates in ((72.83, ("VDD", "GATE")), (72.83, ("VDD", "GATE")), (58.0, ("VDD", "NB")),
-                         (14.0, ("VDD", "P3")), (32.0, ("VDD_SENSE", "X")), (62.0, ("X", "VSS_SENSE"))):
-        while any(abs(pin - fall) < 0.6 for pin in (x + 2.6, x + side - 1.9) for fall in falls):
+                         (14.0, ("VDD", "P3")), (35.0, ("VDD_SENSE", "X")), (62.0, ("X", "VSS_SENSE"))):
+        while any(abs(pin - fall) < clear for pin, clear in ((x + 2.6, 1.5), (x + side - 1.9, 2.0)) for fall in falls):
             x += 0.5
         x = mim(drawing, channel, x, base + 3.5, side, side, plates) + 1.0
 

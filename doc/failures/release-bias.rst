@@ -2,7 +2,7 @@ Release current at slow_hot
 ===========================
 
 One microsecond after the 0 to 3.6 V step from the 100 mA limited
-supply, the supply still draws 27 uA at slow_hot, against the 20 uA limit
+supply, the supply still drew 27 uA at slow_hot (28.7 uA since the divider change), against the 20 uA limit
 for the clamp current, while the clamp gate is already at 0.02 V (step
 testbench, schematic). The other corners meet the limit.
 
@@ -32,6 +32,14 @@ Open. The attempts so far, each on scratch copies of the schematic:
 3. The boost moved to its own node, emptied by 50 kohm and acting only
    above about 3.6 V/us: the step became worse (101 uA) and the start-up
    peak rose to 5.5 to 6.7 V.
+
+4. With the trip divider brought near its DC ratio (see the note on the
+   hold-phase peak on the extracted cells), a quarter of the sink side
+   against the flag let the release flag rise at 3.6 V while the bias was
+   boosted: 3.1 mA at slow_hot with 1.8 pF. Half of the sink side and
+   cross-coupled loads at 0.8 of the diode gave 28.7 uA at slow_hot, the
+   figure now listed; a degenerated bias mirror (20 kohm) gave 24 uA but
+   raised the zap rail to 4.88 V at slow_cold on the schematic.
 
 A boost that is cut off once the release flag is low, or a bias node
 emptied by a switched discharge, is the next design step.
