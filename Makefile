@@ -73,6 +73,8 @@ crossings: venv
 	    signoff sim $(CROSSINGS) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+	signoff sim $(CROSSINGS) bounce_early --corner fast_cold
+	signoff sim $(CROSSINGS) holding_core --corner tt,slow_cold
 
 # ---------------------------------------------------------------------------
 # Datasheet plots

@@ -123,3 +123,31 @@ the kit's junction and access resistances are the same in every corner.
 The trigger fires on the 20 ns step to 3.6 V at every crossing, as
 intended, and does not fire on the VSS bounce. At the sign-off corners
 trigger_ontime gave 113.4 ns at tt and 92.6 ns at fast_hot.
+
+
+Bounce soon after power-up, fast and cold
+-----------------------------------------
+
+Command, schematic, run once outside CI (also the last line of ``make crossings``)::
+
+    signoff sim crossings/nicrail_crossings.toml bounce_early --corner fast_cold
+
+Result at ff, -40 C, 3.6 V: 390.4 uA with VSS pulled down and 191.8 uA
+with VSS pushed up, from 1 to 3 us after a bounce 5 us after the supply
+ramp, with the clamp gate at 0.08 V at most. This misses the 20 uA of the
+bounce row and is listed as bounce_early_fast_cold. The same bench at the
+four sign-off corners gave 2.3 to 7.6 uA. The cause, a release flag left
+halfway while the preamplifier recovers, is in the failure notes.
+
+
+Holding with the core alone
+---------------------------
+
+Command, schematic, run once outside CI (also in ``make crossings``)::
+
+    signoff sim crossings/nicrail_crossings.toml holding_core --corner tt,slow_cold
+
+Result: at 100 uA the rail read 1.33 V at tt and 0.58 V at slow_cold,
+against 3.8 V; at 1 mA to 1 A it read 3.92 to 4.16 V at tt and 3.92 to
+4.11 V at slow_cold. The row is listed as holding_core_100ua; the cause
+is in the failure notes.
