@@ -12,7 +12,7 @@ export PDK_ROOT
 LAYOUT_CELLS := nicrail_steer nicrail_clamp nicrail_trigger nicrail_hold
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-.PHONY: all venv test zap signoff sim plots layout layout-png crossings clean
+.PHONY: all venv test zap signoff sim plots layout layout-png crossings extracted clean
 
 all: test
 
@@ -75,6 +75,10 @@ crossings: venv
 	done
 	signoff sim $(CROSSINGS) bounce_early --corner fast_cold
 	signoff sim $(CROSSINGS) holding_core --corner tt,slow_cold
+
+# every row of the macro on the extracted leaf cells, outside CI
+extracted: venv layout
+	signoff run extracted/nicrail_extracted.toml
 
 # ---------------------------------------------------------------------------
 # Datasheet plots

@@ -117,4 +117,13 @@ XMlim  UV   SL  VSS VSS sg13_hv_nmos w=10u l=0.5u      $ holds SL near Vgs, 0.18
 XCc1   VDD GATE cap_cmim w=72.83u l=72.83u             $ 8 pF, half of 16 pF
 XCc2   VDD GATE cap_cmim w=72.83u l=72.83u             $ 8 pF, half of 16 pF
 
+* ---------------------------------------------------------------------------
+* Gate bleed
+* ---------------------------------------------------------------------------
+* Over a rail collapsed under the gate, neither the release sink nor the
+* trigger can act, and the clamp would hold 100 uA in weak inversion with
+* the gate near 0.5 V. The bleed needs no rail. At 1 Mohm it costs the
+* source about 1 uA in a hold, which lifts the hold level by about 45 mV.
+XRbl   GATE VSS VSS rhigh      w=0.5u l=310u           $ 1 Mohm, 16 us or more with the Miller capacitance
+
 .ends nicrail_hold

@@ -147,7 +147,9 @@ Command, schematic, run once outside CI (also in ``make crossings``)::
 
     signoff sim crossings/nicrail_crossings.toml holding_core --corner tt,slow_cold
 
-Result: at 100 uA the rail read 1.33 V at tt and 0.58 V at slow_cold,
-against 3.8 V; at 1 mA to 1 A it read 3.92 to 4.16 V at tt and 3.92 to
-4.11 V at slow_cold. The row is listed as holding_core_100ua; the cause
-is in the failure notes.
+Result before the gate bleed: at 100 uA the rail read 1.33 V at tt and
+0.58 V at slow_cold, against 3.8 V; at 1 mA to 1 A it read 3.92 to
+4.16 V. With the 1 Mohm gate bleed in the hold block: 3.94 to 4.21 V at
+tt and 3.93 to 4.23 V at slow_cold, every current, met. The cause is in
+the failure notes. The bounce_early run above was repeated with the
+bleed: 389.6 and 191.7 uA, unchanged.

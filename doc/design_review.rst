@@ -13,7 +13,11 @@ again on the current schematic. Unless a block testbench or an
 outside-CI run is named, a figure comes from the schematic in the
 ``signoff run signoff/nicrail.toml`` of the hold redesign, worst over the
 four corners. Figures from the extracted cells are given where a row
-names them.
+names them. After that run, the trip divider was brought nearer its DC
+ratio and the release flag and preamplifier were retuned (see the note on
+the hold-phase peak on the extracted cells). That moved the zap, start-up,
+holding and step figures; the README table gives them from the later CI
+run, and no row changed between met and missed.
 
 2. Findings of the plan
 =======================

@@ -22,6 +22,10 @@ hides the state.
 Fix
 ---
 
-Open. A passive gate bleed to VSS that works with no rail, sized against
-the trigger drive and the hold source, is the next design step; it adds
-a device to the drawn hold or trigger cell.
+A 1 Mohm gate bleed to VSS in the hold block (XRbl), which needs no rail.
+With it the core alone reads 3.93 to 4.23 V at every forced current at
+tt and slow_cold (same command). It costs the hold source about 1 uA and
+lifts the hold level by about 45 mV: 4.13 to 4.29 V at the corners and
+4.04 to 4.45 V over the 30 samples, against 4.6 V (CI run of the macro
+configuration, schematic). A bleed of 200 or 500 kohm also freed the
+rail, but lifted the hold level by 0.1 to 0.2 V.

@@ -2,7 +2,7 @@ Release current at slow_hot
 ===========================
 
 One microsecond after the 0 to 3.6 V step from the 100 mA limited
-supply, the supply still drew 27 uA at slow_hot (28.7 uA since the divider change), against the 20 uA limit
+supply, the supply still drew 27 uA at slow_hot (28.4 uA since the divider change and the gate bleed), against the 20 uA limit
 for the clamp current, while the clamp gate is already at 0.02 V (step
 testbench, schematic). The other corners meet the limit.
 

@@ -38,39 +38,46 @@ The table gives the worst figure over the four corners (tt, slow_cold,
 slow_hot, fast_hot) and, where named, over 30 fixed-seed mismatch samples
 at tt. Every figure in it comes from the schematic, in the CI run of
 `signoff run signoff/nicrail.toml` on a clean clone at the commit that
-recorded the range crossings, with the bench named beside it. The macro
-configuration still judges the schematic, because on the extracted leaf
-cells the zap at slow_cold misses its limits (see below).
+added the extracted configuration, with the bench named beside it. The
+macro configuration judges the schematic; the same rows on the extracted
+leaf cells are run by `make extracted` outside CI (see below).
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
 | Pad peak, 2 kV, four pad zaps, tt | < 6.0 V | 5.50 V | tt | zap_pairs | met |
-| Pad peak, 2 kV, four pad zaps | < 6.0 V | 5.82 V | slow_cold | zap_pairs | met |
-| Rail peak, positive 2 kV to VSS | < 5.0 V | 4.86 V | slow_cold | zap | met |
-| Pad peak, positive 2 kV to VSS | < 6.0 V | 5.82 V | slow_cold | zap | met |
+| Pad peak, 2 kV, four pad zaps | < 6.0 V | 5.61 V | slow_cold | zap_pairs | met |
+| Rail peak, positive 2 kV to VSS | < 5.0 V | 4.59 V | tt | zap | met |
+| Pad peak, positive 2 kV to VSS | < 6.0 V | 5.61 V | slow_cold | zap | met |
 | Clamp gate rebounds | 0 | 0 | all | zap | met |
-| Rail peak, 2 kV, 30 mismatch samples (own row) | < 5.0 V | 4.89 V | tt | zap | met |
-| Rail peak, 4 kV (stretch) | < 5.5 V | 4.82 V | slow_cold | zap4k | met |
-| Rail at 1 mA, 30 samples | 3.8 to 4.6 V | 3.95 to 4.37 V | tt | hold | met |
-| Rail at 1 mA, corners | 3.8 to 4.6 V | 4.07 to 4.21 V | all | hold | met |
-| Rail after a fired clamp, 100 uA to 1 A (own row) | > 3.8 V | 3.85 V | tt, 1 A | holding | met |
+| Rail peak, 2 kV, 30 mismatch samples (own row) | < 5.0 V | 4.79 V | tt | zap | met |
+| Rail peak, 4 kV (stretch) | < 5.5 V | 4.58 V | fast_hot | zap4k | met |
+| Rail at 1 mA, 30 samples | 3.8 to 4.6 V | 4.04 to 4.45 V | tt | hold | met |
+| Rail at 1 mA, corners | 3.8 to 4.6 V | 4.13 to 4.29 V | all | hold | met |
+| Rail after a fired clamp, 100 uA to 1 A (own row) | > 3.8 V | 3.93 V | slow_cold, 1 A | holding | met |
 | Hold loop phase margin, 1 mA to 1 A | > 60 deg | 102.5 deg | slow_cold | stability | met |
 | Same, core decoupling 0 and 1 nF (own row) | > 60 deg | 93.6 deg | slow_cold | stability | met |
-| Start-up hold level | 3.8 to 4.6 V | 4.07 V | slow_cold | startup | met |
-| Start-up rail peak (own row) | < 5.0 V | 4.97 V | slow_cold | startup | met |
+| Start-up hold level | 3.8 to 4.6 V | 4.13 V | slow_cold | startup | met |
+| Start-up rail peak (own row) | < 5.0 V | 4.68 V | slow_cold | startup | met |
 | Clamp current after 1 us ramp | < 20 uA | 9.7 uA | fast_hot | ramp | met |
-| Clamp current after 2 V bounce | < 20 uA | 7.9 uA | fast_hot | bounce | met |
-| Clamp current after a 20 ns step, stiff and limited (own row) | < 20 uA | 27.2 uA | slow_hot | step | missed |
-| Detector settling, step to 4.5 V (own row) | < 30 ns | 36 to 58 ns | all | hold_settle | missed |
+| Clamp current after 2 V bounce | < 20 uA | 7.6 uA | fast_hot | bounce | met |
+| Clamp current after a 20 ns step, stiff and limited (own row) | < 20 uA | 28.4 uA | slow_hot | step | missed |
+| Detector settling, step to 4.5 V (own row) | < 30 ns | 36 to 57 ns | all | hold_settle | missed |
 | THD, 3.0 and 3.6 V | < -72 dBc | -80.0 dBc | slow_hot, 3.6 V | thd | met |
 | Pad leakage at 125 C | < 50 nA | 43.6 nA | fast_hot | leakage | met |
 | Standby current, 3.3 V, 27 C | < 4 uA | 2.53 uA | tt | standby | met |
 | Model against transistors | < 10 % | | | model_check | not built |
 
 The clamp currents are the whole supply current, which bounds the clamp
-current from above. The step figure at slow_hot is the hold block's own
-bias, still decaying one microsecond after the release, with the clamp
-gate already at 0.02 V.
+current from above. The step figure at slow_hot is mostly the hold
+block's own bias, still decaying one microsecond after the release, with
+the clamp gate at 0.03 V.
+
+Two runs outside CI, with the crossings (doc/crossings.rst), looked at
+cases that the sign-off corners do not cover. With the core alone and no
+pads, a rail fired and then held at 100 uA stayed collapsed near 0.6 to
+1.3 V until the 1 Mohm gate bleed was added; it now holds 3.93 V or more.
+A VSS bounce 5 us after power-up still draws 390 uA at ff and -40 C, and
+is listed.
 
 The four leaf cells are drawn by layout/nicrail_layout.py, and each has a
 configuration of its own (signoff/nicrail_BLOCK.toml) that ends in SIGNOFF
@@ -83,7 +90,7 @@ over the corners, from those runs (extracted layout).
 | nicrail_steer | 16589 um2 | PMOS and NMOS drop at 1.33 A, at most 3.7 V and 2.1 V | 3.69 V, 2.03 V |
 | nicrail_clamp | 17662 um2 | drop at 2.67 A, gate at drain, at most 4.2 V | 2.06 V |
 | nicrail_trigger | 5045 um2 | on-time for a step to 4.5 V into 40 pF, at least 60 ns | 78.4 ns |
-| nicrail_hold | 37296 um2 | trip level, 3.8 to 4.6 V | 4.36 to 4.48 V |
+| nicrail_hold | 39124 um2 | trip level, 3.8 to 4.6 V | EXT_HOLD_TRIP |
 
 On the extracted cells, in a run of the macro configuration with the
 layout keys set (stopped before its end, so only the zap benches and the
