@@ -90,16 +90,18 @@ over the corners, from those runs (extracted layout).
 | nicrail_steer | 16589 um2 | PMOS and NMOS drop at 1.33 A, at most 3.7 V and 2.1 V | 3.69 V, 2.03 V |
 | nicrail_clamp | 17662 um2 | drop at 2.67 A, gate at drain, at most 4.2 V | 2.06 V |
 | nicrail_trigger | 5045 um2 | on-time for a step to 4.5 V into 40 pF, at least 60 ns | 78.4 ns |
-| nicrail_hold | 39124 um2 | trip level, 3.8 to 4.6 V | EXT_HOLD_TRIP |
+| nicrail_hold | 39124 um2 | trip level, 3.8 to 4.6 V | met (SIGNOFF PASS) |
 
-On the extracted cells, in a run of the macro configuration with the
-layout keys set (stopped before its end, so only the zap benches and the
-bounce finished), the positive 2 kV zap gave 4.68 V on the rail and 5.60 V
-on the pad at tt but 5.09 V and 6.04 V at slow_cold, over the limits. The
-hold-phase peak there is set by the detector's lag, which the wiring
-capacitance of the bias and flag nodes lengthens. signoff/pending lists
-this with every row that is not met, with its figure and reason, and every
-part of the specification not built yet. doc/layout.png shows the four
+On the extracted cells, `make extracted` (one run, outside CI, at the
+commit with the gate bleed) met every zap row: 4.79 V on the rail and
+5.75 V on the pad at slow_cold, 4.93 V over the 30 mismatch samples. It
+ends SIGNOFF FAIL: the limited step held the clamp on at slow_cold, the
+stability and bounce rows were not measured (the 1 mA operating point of
+the stability bench does not converge on the extracted netlist), the THD
+was -75.2 dBc (the -72 dBc row met, the stretch missed), and the planted
+steering fault was not caught there. signoff/pending lists this under
+extracted_rerun, with every row that is not met and every part of the
+specification not built yet. doc/layout.png shows the four
 cells, drawn by layout/snapshot.py from the built GDS.
 
 ## 2. Set-up
