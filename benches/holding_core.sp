@@ -24,7 +24,7 @@ Xfix5    VDD5 0 nicrail_core_fixture
 set num_threads=1
 tran 5n 20u uic
 
-* A macro whose clamp never carried 0.5 A during the pulse was not fired,
+* A core whose clamp never carried 0.5 A during the pulse was not fired,
 * and gets a failing rail of 0.
 
 * 100 uA
