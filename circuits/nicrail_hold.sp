@@ -97,6 +97,10 @@ XR4    S4   VSS VSS rppd       w=1u   l=37u            $ 10 kohm, caps the sink 
 * high at the rail itself, so Ms clears the gate at a collapsed rail of
 * 0.7 V with no lagging node. Mlim caps Ms near 0.18 mA, which sets the
 * rail slope through the Miller capacitance to 8 to 10 V/us.
+* At a collapsed rail the two inverters run at nanoamperes and keep the
+* charge that the step left on HOLDN and HOLDB. Rhn and Rhb pull both
+* nodes to their state below the trip with no bias, as Rhf does for HOLD,
+* and draw about 2 uA each only in a hold.
 XMhf   HOLD P3  VDD VDD sg13_hv_pmos w=16u l=2u        $ four times the source side
 XMhs   HOLD D4  VSS VSS sg13_hv_nmos w=2u  l=2u        $ half the sink side against the flag
 XRhf   HOLD VSS VSS rhigh      w=0.5u l=1550u          $ 5 Mohm, flag low with no bias
@@ -104,6 +108,8 @@ XMip   HOLDN HOLD  VDD VDD sg13_hv_pmos w=0.5u l=4u    $ long, little shoot-thro
 XMin   HOLDN HOLD  VSS VSS sg13_hv_nmos w=0.5u l=4u    $ long, little shoot-through
 XMbp   HOLDB HOLDN VDD VDD sg13_hv_pmos w=1u   l=2u    $ second stage, sharp edge into UV
 XMbn   HOLDB HOLDN VSS VSS sg13_hv_nmos w=1u   l=2u    $ second stage, sharp edge into UV
+XRhn   HOLDN VDD VSS rhigh     w=0.5u l=620u           $ 2 Mohm, HOLDN high within about 60 ns
+XRhb   HOLDB VSS VSS rhigh     w=0.5u l=620u           $ 2 Mohm, HOLDB low within about 60 ns
 XMup   UV   HOLDB VDD VDD sg13_hv_pmos w=2u  l=1u      $ UV to the rail below the trip
 XMdn   UV   HOLDB VSS VSS sg13_hv_nmos w=2u  l=0.5u    $ Ms off above the trip
 XMs    GATE UV  SL  VSS sg13_hv_nmos w=100u l=0.45u ng=10 $ full drive at a 0.7 V rail

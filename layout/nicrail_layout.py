@@ -967,6 +967,8 @@ def draw_hold():
         ("rhigh", "Ry",  1.0, 676.0,  10, ("GATE", "Y")),
         ("rhigh", "Rhf", 0.5, 1550.0, 20, ("HOLD", "VSS")),
         ("rhigh", "Rbl", 0.5, 310.0,  4,  ("GATE", "VSS")),
+        ("rhigh", "Rhn", 0.5, 620.0,  8,  ("HOLDN", "VDD")),
+        ("rhigh", "Rhb", 0.5, 620.0,  8,  ("HOLDB", "VSS")),
         ("rppd",  "Rz",  1.0, 155.0,  2,  ("Z", "VSS")),
         ("rppd",  "R4",  1.0, 37.0,   1,  ("VSS", "S4")),
         ("rppd",  "Rs",  1.0, 14.3,   1,  ("VSS", "SL")),
