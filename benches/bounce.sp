@@ -38,7 +38,7 @@ Xpads4   PAD0_4 PAD1_4 0 quiet_pads
 
 .control
 set num_threads=1
-tran 2n 18u uic
+tran 2n 18u 0 50n uic
 let down   = abs(i(l.xsupply1.lsource)) * 1e6
 let up     = abs(i(l.xsupply2.lsource)) * 1e6
 let down_c = abs(i(l.xsupply3.lsource)) * 1e6

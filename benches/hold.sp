@@ -15,7 +15,7 @@ Xpads    PAD0 PAD1 0 quiet_pads
 
 .control
 set num_threads=1
-tran 20n 40u uic
+tran 20n 40u 0 200n uic
 meas tran rail_at_1ma_v avg v(vdd) from=35u to=40u
 .endc
 .end

@@ -29,7 +29,7 @@ Xpads5   PAD0_5 PAD1_5 0 quiet_pads
 
 .control
 set num_threads=1
-tran 5n 20u uic
+tran 5n 20u 0 50n uic
 
 * A macro whose clamp never carried 0.5 A during the pulse was not fired,
 * and gets a failing rail of 0.

@@ -22,7 +22,7 @@ Xfix5    VDD5 0 nicrail_core_fixture
 
 .control
 set num_threads=1
-tran 5n 20u uic
+tran 5n 20u 0 50n uic
 
 * A core whose clamp never carried 0.5 A during the pulse was not fired,
 * and gets a failing rail of 0.

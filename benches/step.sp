@@ -22,7 +22,7 @@ Xpads2   PAD0_2 PAD1_2 0 quiet_pads
 
 .control
 set num_threads=1
-tran 1n 2.02u uic
+tran 1n 2.02u 0 10n uic
 let stiff   = abs(i(l.xsupply1.lsource)) * 1e6
 let limited = abs(i(vmeter2)) * 1e6
 meas tran after_stiff   max stiff   from=1.02u to=2.02u
