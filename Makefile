@@ -12,7 +12,7 @@ export PDK_ROOT
 LAYOUT_CELLS := nicrail_steer nicrail_clamp nicrail_trigger nicrail_hold
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-.PHONY: all venv test zap signoff sim plots layout layout-png crossings extracted clean
+.PHONY: all venv test zap signoff sim plots layout layout-png crossings clean
 
 all: test
 
@@ -34,16 +34,16 @@ venv: $(VENV)/.done
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-zap: venv
+zap: venv layout
 	signoff sim $(CONFIG) zap --corner tt
 
 # one bench at one corner, e.g. make sim BENCH=hold CORNER=slow_hot
 BENCH  ?= zap
 CORNER ?= tt
-sim: venv
+sim: venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: venv
+signoff: venv layout
 	signoff run $(CONFIG)
 
 # ---------------------------------------------------------------------------
@@ -75,10 +75,6 @@ crossings: venv
 	done
 	signoff sim $(CROSSINGS) bounce_early --corner fast_cold
 	signoff sim $(CROSSINGS) holding_core --corner tt,slow_cold
-
-# every row of the macro on the extracted leaf cells, outside CI
-extracted: venv layout
-	signoff run extracted/nicrail_extracted.toml
 
 # ---------------------------------------------------------------------------
 # Datasheet plots
