@@ -1,10 +1,12 @@
-Release current at slow_hot
-===========================
+Release current at the slow corners
+===================================
 
 One microsecond after the 0 to 3.6 V step from the 100 mA limited
-supply, the supply still drew 27 uA at slow_hot (28.4 uA since the divider change and the gate bleed), against the 20 uA limit
-for the clamp current, while the clamp gate is already at 0.02 V (step
-testbench, schematic). The other corners meet the limit.
+supply, the supply still drew 27 uA at slow_hot (28.4 uA since the
+divider change and the gate bleed), against the 20 uA limit for the
+clamp current, while the clamp gate is already at 0.02 V (step
+testbench, schematic). On the extracted cells slow_cold misses too,
+with 25.6 uA. The other corners meet the limit.
 
 Cause
 -----
@@ -40,6 +42,16 @@ Open. The attempts so far, each on scratch copies of the schematic:
    cross-coupled loads at 0.8 of the diode gave 28.7 uA at slow_hot, the
    figure now listed; a degenerated bias mirror (20 kohm) gave 24 uA but
    raised the zap rail to 4.88 V at slow_cold on the schematic.
+
+5. On the extracted cells the flag inverters held the release off for
+   about 600 ns at the collapsed rail (see the note on the flag inverters
+   of the drawn hold cell). Their 2 Mohm pulls brought the drawn cells to
+   14.1 uA at tt, 25.6 uA at slow_cold, 26.1 uA at slow_hot and 16.8 uA
+   at fast_hot (signoff run of the macro configuration, extracted
+   layout). At slow_cold the rail there recovers near 700 ns, and the
+   supply still draws 28.8 uA at 1 us with the clamp gate at 0.04 V and
+   the bias node at 1.1 V against 0.77 V at rest (step testbench probe,
+   extracted layout).
 
 A boost that is cut off once the release flag is low, or a bias node
 emptied by a switched discharge, is the next design step.
