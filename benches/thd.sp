@@ -4,6 +4,12 @@
 .param cdecap=100p
 .include benches/fixture.inc
 
+* The operating point gets a 1e12 ohm shunt on every node, because the
+* emitter nodes of the trip branches can leave the matrix singular at
+* slow_cold. The shunt carries 1 pA per volt against the nanoamperes of
+* pad leakage.
+.option rshunt=1e12
+
 * supply
 Vsupply  SUPPLY 0  {vdd}
 Rsupply  SUPPLY S1 1

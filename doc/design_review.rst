@@ -118,7 +118,8 @@ circuits, and the run that covers it with its result.
      - low
      - The four zaps run side by side in one transient.
      - The whole ``signoff run signoff/nicrail.toml`` took 6 min on 4
-       pinned cores.
+       pinned cores on the schematic, and 23 min on six cores with the
+       extracted cells (section 4).
    * - DR10
      - Every zap and stability result assumed 100 pF of core decoupling,
        which the requirements do not grant.
@@ -173,7 +174,7 @@ repair plan, with the fix in the circuits and the run that covers it.
        it.
      - step: met at tt, slow_cold and fast_hot (10.6 to 17.7 uA).
        slow_hot gives 27.2 uA with the gate at 0.02 V, the hold bias still
-       decaying, and is listed with three recorded attempts.
+       decaying, and is listed with five recorded attempts.
    * - DR14
      - The standby bias collapsed on a rail ramp, and the start-up
        overshot to 9.6 V.
@@ -181,7 +182,8 @@ repair plan, with the fix in the circuits and the run that covers it.
      - rhigh bias resistor, a 3.3 pF rail-slope boost into the bias node,
        and a source side that is off only below the trip.
      - hold_startup_overshoot: 4.43 to 4.97 V. hold_detector_settling:
-       over its 30 ns limit at some corners and listed.
+       over its 30 ns limit at every corner and listed with six recorded
+       attempts.
    * - DR15
      - stability printed nothing for a current with no hold state, and
        swept only to 1 GHz.
@@ -244,3 +246,59 @@ repair plan, with the fix in the circuits and the run that covers it.
        it has the clamp's own drive at any collapsed rail.
      - step at every corner: the limited rail collapses to 0.79 V at
        fast_hot and 0.98 V at slow_cold and is released as in DR13.
+
+4. Findings on the extracted cells
+==================================
+
+The macro configuration now judges every row on the extracted leaf
+cells. The table gives the result of each finding of section 3 there,
+from ``signoff run signoff/nicrail.toml`` with the drawn cells (outside
+CI, six cores, 23 min), worst over the four corners. DR16 and DR17 concern
+the configuration and the block testbenches and do not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - Id
+     - Result on the extracted cells
+     - Change made for the drawn cells
+   * - DR12
+     - hold_level: 3.95 to 4.40 V over 30 samples. hold_level_corners:
+       4.13 to 4.30 V. holding_rail: 3.94 to 4.30 V.
+     - None.
+   * - DR13
+     - step: 10.2 to 26.1 uA, missed at slow_hot (26.1 uA) and slow_cold
+       (25.6 uA) and listed.
+     - The drawn flag inverters held the release off for about 600 ns at
+       the collapsed rail (162 uA at tt). HOLDN and HOLDB now have 2 Mohm
+       pulls to their state below the trip (note on the flag inverters).
+   * - DR14
+     - hold_startup_overshoot: 4.45 to 4.79 V. hold_detector_settling:
+       31.1 to 54.8 ns, listed.
+     - None.
+   * - DR15
+     - hold_stability: 102.4 deg. With 0 and 1 nF: 87.2 deg. Every
+       current has an operating point.
+     - The first extracted run found no operating point at 1 mA. It
+       converges in the later runs, which have both the flag inverter
+       pulls and the KLU solver; which of the two mended it was not
+       tested.
+   * - DR18
+     - zap_no_refire: 0 at every corner.
+     - None.
+   * - DR19
+     - zap: rail 4.94 V and pad 5.89 V (slow_cold); 4.96 V and 5.90 V
+       with 1 nF of core decoupling.
+     - None since the divider change.
+   * - DR20, DR21
+     - holding: as in DR12, every fixture fired.
+     - None.
+   * - DR22
+     - Not built yet, listed with the model.
+     -
+   * - DR23
+     - step: the limited rail collapses to 0.79 to 0.98 V and is
+       released as in DR13.
+     - As in DR13.
+

@@ -34,43 +34,61 @@ current.
 
 ## 1. Results
 
-The table gives the worst figure over the four corners (tt, slow_cold,
-slow_hot, fast_hot) and, where named, over 30 fixed-seed mismatch samples
-at tt. Every figure in it comes from the schematic, in the CI run of
-`signoff run signoff/nicrail.toml` on a clean clone at the commit that
-added the extracted configuration, with the bench named beside it. The
-macro configuration judges the schematic; the same rows on the extracted
-leaf cells are run by `make extracted` outside CI (see below).
+The macro configuration, signoff/nicrail.toml, judges every row on the
+extracted leaf cells: `make layout` draws the four cells, and signoff
+extracts them and simulates them inside the top-level netlist with its
+rail wire loads and sense lines. The table gives the worst figure over
+the four corners (tt, slow_cold, slow_hot, fast_hot) and, where named,
+over 30 fixed-seed mismatch samples at tt. The extracted figures come
+from `signoff run signoff/nicrail.toml` in CI on a clean clone. The
+schematic figures come from the CI run at the commit that added the
+extracted configuration (b4d9e5b), before the flag inverters of the hold
+block got their pull resistors; they are kept for comparison.
 
-| Row | Limit | Figure | Where | Bench | Status |
-|---|---|---|---|---|---|
-| Pad peak, 2 kV, four pad zaps, tt | < 6.0 V | 5.50 V | tt | zap_pairs | met |
-| Pad peak, 2 kV, four pad zaps | < 6.0 V | 5.61 V | slow_cold | zap_pairs | met |
-| Rail peak, positive 2 kV to VSS | < 5.0 V | 4.59 V | tt | zap | met |
-| Pad peak, positive 2 kV to VSS | < 6.0 V | 5.61 V | slow_cold | zap | met |
-| Clamp gate rebounds | 0 | 0 | all | zap | met |
-| Rail peak, 2 kV, 30 mismatch samples (own row) | < 5.0 V | 4.79 V | tt | zap | met |
-| Rail peak, 4 kV (stretch) | < 5.5 V | 4.58 V | fast_hot | zap4k | met |
-| Rail at 1 mA, 30 samples | 3.8 to 4.6 V | 4.04 to 4.45 V | tt | hold | met |
-| Rail at 1 mA, corners | 3.8 to 4.6 V | 4.13 to 4.29 V | all | hold | met |
-| Rail after a fired clamp, 100 uA to 1 A (own row) | > 3.8 V | 3.93 V | slow_cold, 1 A | holding | met |
-| Hold loop phase margin, 1 mA to 1 A | > 60 deg | 102.5 deg | slow_cold | stability | met |
-| Same, core decoupling 0 and 1 nF (own row) | > 60 deg | 93.6 deg | slow_cold | stability | met |
-| Start-up hold level | 3.8 to 4.6 V | 4.13 V | slow_cold | startup | met |
-| Start-up rail peak (own row) | < 5.0 V | 4.68 V | slow_cold | startup | met |
-| Clamp current after 1 us ramp | < 20 uA | 9.7 uA | fast_hot | ramp | met |
-| Clamp current after 2 V bounce | < 20 uA | 7.6 uA | fast_hot | bounce | met |
-| Clamp current after a 20 ns step, stiff and limited (own row) | < 20 uA | 28.4 uA | slow_hot | step | missed |
-| Detector settling, step to 4.5 V (own row) | < 30 ns | 36 to 57 ns | all | hold_settle | missed |
-| THD, 3.0 and 3.6 V | < -72 dBc | -80.0 dBc | slow_hot, 3.6 V | thd | met |
-| Pad leakage at 125 C | < 50 nA | 43.6 nA | fast_hot | leakage | met |
-| Standby current, 3.3 V, 27 C | < 4 uA | 2.53 uA | tt | standby | met |
-| Model against transistors | < 10 % | | | model_check | not built |
+| Row | Limit | Extracted | Schematic | Where (extracted) | Bench | Status |
+|---|---|---|---|---|---|---|
+| Pad peak, 2 kV, four pad zaps, tt | < 6.0 V | 5.52 V | 5.50 V | tt | zap_pairs | met |
+| Pad peak, 2 kV, four pad zaps | < 6.0 V | 5.89 V | 5.61 V | slow_cold | zap_pairs | met |
+| Same, core decoupling 0 and 1 nF (own row) | < 6.0 V | 5.90 V | | slow_cold, 1 nF | zap_pairs | met |
+| Rail peak, positive 2 kV to VSS | < 5.0 V | 4.94 V | 4.59 V | slow_cold | zap | met |
+| Same, core decoupling 0 and 1 nF (own row) | < 5.0 V | 4.96 V | | slow_cold, 1 nF | zap | met |
+| Pad peak, positive 2 kV to VSS | < 6.0 V | 5.89 V | 5.61 V | slow_cold | zap | met |
+| Clamp gate rebounds | 0 | 0 | 0 | all | zap | met |
+| Rail peak, 2 kV, 30 mismatch samples (own row) | < 5.0 V | 4.67 V | 4.79 V | tt | zap | met |
+| Rail peak, 4 kV (stretch) | < 5.5 V | 4.86 V | 4.58 V | slow_cold | zap4k | met |
+| Rail at 1 mA, 30 samples | 3.8 to 4.6 V | 3.95 to 4.40 V | 4.04 to 4.45 V | tt | hold | met |
+| Rail at 1 mA, corners | 3.8 to 4.6 V | 4.13 to 4.30 V | 4.13 to 4.29 V | all | hold | met |
+| Rail after a fired clamp, 100 uA to 1 A (own row) | > 3.8 V | 3.94 V | 3.93 V | slow_cold, 1 A | holding | met |
+| Rail at 1 A after a fired clamp (own row) | < 5.0 V | 4.01 V | 4.01 V | fast_hot | holding | met |
+| Hold loop phase margin, 1 mA to 1 A | > 60 deg | 102.4 deg | 102.5 deg | slow_cold | stability | met |
+| Same, core decoupling 0 and 1 nF (own row) | > 60 deg | 87.2 deg | 93.6 deg | slow_cold, 0 nF | stability | met |
+| Start-up hold level | 3.8 to 4.6 V | 4.13 V | 4.13 V | slow_cold | startup | met |
+| Start-up rail peak (own row) | < 5.0 V | 4.79 V | 4.68 V | slow_cold | startup | met |
+| Clamp current after 1 us ramp | < 20 uA | 9.6 uA | 9.7 uA | fast_hot | ramp | met |
+| Clamp current after 2 V bounce | < 20 uA | 7.4 uA | 7.6 uA | fast_hot | bounce | met |
+| Clamp current after a 20 ns step, stiff and limited (own row) | < 20 uA | 26.1 uA | 28.4 uA | slow_hot | step | missed |
+| Detector settling, step to 4.5 V (own row) | < 30 ns | 31 to 55 ns | 36 to 57 ns | all | hold_settle | missed |
+| THD, 3.0 and 3.6 V | < -72 dBc | -75.2 dBc | -80.0 dBc | slow_hot, 3.6 V | thd | met |
+| THD (stretch) | < -80 dBc | -75.2 dBc | -80.0 dBc | slow_hot, 3.6 V | thd | missed |
+| Pad leakage at 125 C | < 50 nA | 23.3 nA | 43.6 nA | fast_hot | leakage | met |
+| Standby current, 3.3 V, 27 C | < 4 uA | 2.53 uA | 2.53 uA | tt | standby | met |
+| Model against transistors | < 10 % | | | | model_check | not built |
 
 The clamp currents are the whole supply current, which bounds the clamp
-current from above. The step figure at slow_hot is mostly the hold
-block's own bias, still decaying one microsecond after the release, with
-the clamp gate at 0.03 V.
+current from above. The step figure at the slow corners is mostly the
+hold block's own bias, still decaying one microsecond after the release,
+with the clamp gate near 0.04 V; slow_cold misses too on the extracted
+cells (25.6 uA). The detector settling has six recorded attempts, each of
+which lost another row. The planted steering fault, drawn in both the
+schematic and the layout, is caught by the pad leakage row.
+
+The extracted THD rests on junction areas that the sign-off extraction
+gets wrong: its steering netlist gives the first NMOS finger the
+diffusion area and perimeter of the whole pad net and every other finger
+an area of zero, which the kit's subcircuit replaces with its own
+computed area, so the pad junctions to VSS are simulated at about twice
+their drawn area. signoff/pending lists this as a fault of the tool, with
+the stretch row.
 
 Two runs outside CI, with the crossings (doc/crossings.rst), looked at
 cases that the sign-off corners do not cover. With the core alone and no
@@ -83,26 +101,20 @@ The four leaf cells are drawn by layout/nicrail_layout.py, and each has a
 configuration of its own (signoff/nicrail_BLOCK.toml) that ends in SIGNOFF
 PASS: zero DRC errors, an LVS match, and its own row simulated on the
 extracted netlist. The table gives each cell's area and own row, worst
-over the corners, from those runs (extracted layout).
+over the corners, from those runs (extracted layout). doc/layout.png
+shows the four cells, drawn by layout/snapshot.py from the built GDS.
 
 | Cell | Area | Own row | Figure |
 |---|---|---|---|
 | nicrail_steer | 16589 um2 | PMOS and NMOS drop at 1.33 A, at most 3.7 V and 2.1 V | 3.69 V, 2.03 V |
 | nicrail_clamp | 17662 um2 | drop at 2.67 A, gate at drain, at most 4.2 V | 2.06 V |
 | nicrail_trigger | 5045 um2 | on-time for a step to 4.5 V into 40 pF, at least 60 ns | 78.4 ns |
-| nicrail_hold | 39124 um2 | trip level, 3.8 to 4.6 V | met (SIGNOFF PASS) |
+| nicrail_hold | 38096 um2 | trip level, 3.8 to 4.6 V | met (SIGNOFF PASS) |
 
-On the extracted cells, `make extracted` (one run, outside CI, at the
-commit with the gate bleed) met every zap row: 4.79 V on the rail and
-5.75 V on the pad at slow_cold, 4.93 V over the 30 mismatch samples. It
-ends SIGNOFF FAIL: the limited step held the clamp on at slow_cold, the
-stability and bounce rows were not measured (the 1 mA operating point of
-the stability bench does not converge on the extracted netlist), the THD
-was -75.2 dBc (the -72 dBc row met, the stretch missed), and the planted
-steering fault was not caught there. signoff/pending lists this under
-extracted_rerun, with every row that is not met and every part of the
-specification not built yet. doc/layout.png shows the four
-cells, drawn by layout/snapshot.py from the built GDS.
+The whole macro run, with the extraction of the four cells, took 23 min
+on six cores outside CI (1401 s). The long testbenches give ngspice its
+largest time step apart from the print step, and the macro runs use the
+KLU solver; on the schematic, both moved no figure by more than 1.8%.
 
 ## 2. Set-up
 
@@ -122,8 +134,9 @@ Run the tests of the measurement code and the HBM source:
 `make layout` writes the four leaf cells to build/layout, and `make
 layout-png` redraws doc/layout.png from them. `make crossings` runs each
 block's shortest testbench at the crossings of the ranges (doc/crossings.rst).
-`make signoff` runs the macro sign-off, and `make sim BENCH=hold
-CORNER=slow_hot` runs one testbench at one corner. `make plots` runs the
+`make signoff` runs the macro sign-off on the drawn cells, and `make sim
+BENCH=hold CORNER=slow_hot` runs one testbench at one corner (add
+`--schematic` to a `signoff sim` command for the schematic). `make plots` runs the
 zap and THD testbenches again and redraws doc/zap_tt.png and doc/thd_tt.png
 from those runs.
 
