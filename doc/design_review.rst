@@ -118,8 +118,10 @@ circuits, and the run that covers it with its result.
      - low
      - The four zaps run side by side in one transient.
      - The whole ``signoff run signoff/nicrail.toml`` took 6 min on 4
-       pinned cores on the schematic, and 23 min on six cores with the
-       extracted cells (section 4).
+       pinned cores on the schematic, and 19.7 min on 8 cores with the
+       extracted cells in CI (section 4). One extracted thd run takes up
+       to 270 s, bounce 177 s, stability 68 s and zap_pairs 88 s, so the
+       60 s deck budget is missed there and listed.
    * - DR10
      - Every zap and stability result assumed 100 pF of core decoupling,
        which the requirements do not grant.
@@ -252,8 +254,8 @@ repair plan, with the fix in the circuits and the run that covers it.
 
 The macro configuration now judges every row on the extracted leaf
 cells. The table gives the result of each finding of section 3 there,
-from ``signoff run signoff/nicrail.toml`` with the drawn cells (outside
-CI, six cores, 23 min), worst over the four corners. DR16 and DR17 concern
+from ``signoff run signoff/nicrail.toml`` with the drawn cells in the CI
+run on a clean clone (8 cores, 19.7 min), worst over the four corners. DR16 and DR17 concern
 the configuration and the block testbenches and do not change.
 
 .. list-table::

@@ -111,8 +111,12 @@ shows the four cells, drawn by layout/snapshot.py from the built GDS.
 | nicrail_trigger | 5045 um2 | on-time for a step to 4.5 V into 40 pF, at least 60 ns | 78.4 ns |
 | nicrail_hold | 38096 um2 | trip level, 3.8 to 4.6 V | met (SIGNOFF PASS) |
 
-The whole macro run, with the extraction of the four cells, took 23 min
-on six cores outside CI (1401 s). The long testbenches give ngspice its
+In the CI run the macro configuration took 19.7 min on 8 cores (1158 s
+for the rows and 26 s for the planted fault), and the whole of `.ci/run`
+21.7 min. On the extracted cells some testbench runs take longer than
+the 60 s that the plan budgets for one deck on one thread: thd up to
+270 s, bounce 177 s and stability 68 s, and zap_pairs 88 s against its 4
+minutes; signoff/pending lists this. The long testbenches give ngspice its
 largest time step apart from the print step, and the macro runs use the
 KLU solver; on the schematic, both moved no figure by more than 1.8%.
 
