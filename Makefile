@@ -12,7 +12,7 @@ export PDK_ROOT
 LAYOUT_CELLS := nicrail_steer nicrail_clamp nicrail_trigger nicrail_hold
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-.PHONY: all venv test zap signoff sim plots layout layout-png crossings clean
+.PHONY: all venv test zap signoff sim plots layout layout-png crossings model clean
 
 all: test
 
@@ -75,6 +75,16 @@ crossings: venv
 	done
 	signoff sim $(CROSSINGS) bounce_early --corner fast_cold
 	signoff sim $(CROSSINGS) holding_core --corner tt,slow_cold
+
+# ---------------------------------------------------------------------------
+# Behavioural model
+# ---------------------------------------------------------------------------
+
+model: build/model/nicrail.osdi
+
+build/model/nicrail.osdi: model/nicrail.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # ---------------------------------------------------------------------------
 # Datasheet plots

@@ -19,18 +19,18 @@ module nicrail_steer_model (PAD, VDD, VSS);
     electrical pad_p, pad_n;
 
     // pad to VDD
-    parameter real p_is = 8.5e-17 from (0:inf);  // A, steer_vf
-    parameter real p_n  = 1.0     from (0:inf);  // 1, steer_vf
-    parameter real p_ik = 0.245   from (0:inf);  // A, total knee, steer_vf
-    parameter real p_rs = 1.95    from [0:inf);  // ohm, steer_vf
-    parameter real p_cj = 1.06e-12 from [0:inf); // F, steer_vf
+    parameter real p_is    = 8.5e-17  from (0:inf) ;  // A, steer_vf
+    parameter real p_n     = 1.0      from (0:inf) ;  // 1, steer_vf
+    parameter real p_ik    = 0.245    from (0:inf) ;  // A, total knee, steer_vf
+    parameter real p_rs    = 1.95     from [0:inf) ;  // ohm, steer_vf
+    parameter real p_cj    = 1.06e-12 from [0:inf) ;  // F, steer_vf
 
     // VSS to pad
-    parameter real n_is = 6.95e-16 from (0:inf); // A, steer_vf
-    parameter real n_n  = 1.013   from (0:inf);  // 1, steer_vf
-    parameter real n_ik = 0.8     from (0:inf);  // A, total knee, steer_vf
-    parameter real n_rs = 0.776   from [0:inf);  // ohm, steer_vf
-    parameter real n_cj = 5.83e-12 from [0:inf); // F, steer_vf
+    parameter real n_is    = 6.95e-16 from (0:inf) ;  // A, steer_vf
+    parameter real n_n     = 1.013    from (0:inf) ;  // 1, steer_vf
+    parameter real n_ik    = 0.8      from (0:inf) ;  // A, total knee, steer_vf
+    parameter real n_rs    = 0.776    from [0:inf) ;  // ohm, steer_vf
+    parameter real n_cj    = 5.83e-12 from [0:inf) ;  // F, steer_vf
 
     // Junction current up to the knee current ik, continued with its tangent
     // above the knee as the kit junction model does. The exponential is only
@@ -80,12 +80,12 @@ module nicrail_clamp_model (D, G, S);
     inout D, G, S;
     electrical D, G, S;
 
-    parameter real k      = 3.55    from (0:inf);  // A/V2, clamp_iv
-    parameter real vth    = 0.60;                  // V, clamp_iv
-    parameter real lambda = 0.08    from [0:inf);  // 1/V, clamp_iv
-    parameter real nsub   = 1.4     from (0:inf);  // 1, weak inversion slope, clamp_iv
-    parameter real cgs    = 11.8e-12 from [0:inf); // F, clamp_iv
-    parameter real cgd    = 3.1e-12 from [0:inf);  // F, clamp_iv
+    parameter real k       = 3.55     from (0:inf) ;  // A/V2, clamp_iv
+    parameter real vth     = 0.60                  ;  // V, clamp_iv
+    parameter real lambda  = 0.08     from [0:inf) ;  // 1/V, clamp_iv
+    parameter real nsub    = 1.4      from (0:inf) ;  // 1, weak inversion slope, clamp_iv
+    parameter real cgs     = 26e-12   from [0:inf) ;  // F, clamp_iv at a 1.2 V gate
+    parameter real cgd     = 3.1e-12  from [0:inf) ;  // F, clamp_iv at a 0 V gate
 
     real vgs, vds, direction, turn_on, vov, vdse, id;
 
@@ -128,16 +128,21 @@ endmodule
 // driver sources up to idrv into GATE while the rail minus the detector
 // exceeds ftrip of the rail. Its current falls to zero as GATE reaches
 // VDD over vdrv, as the triode drop of the pull-up does.
+// The pull-up is weak while the rail is low, so idrv sits well under its
+// full-rail current and sets the early rail peak of a zap. With no
+// hysteresis the trip also acts on the detector lag of a climbing rail, so
+// tau lies between the designed 95 ns and the value that would give the
+// full on-time, which would turn the driver back on during the climb.
 module nicrail_trigger_model (VDD, VSS, GATE);
     inout VDD, VSS, GATE;
     electrical VDD, VSS, GATE;
     electrical detect;
 
-    parameter real tau   = 95e-9  from (0:inf);  // s, trigger_ontime
-    parameter real ftrip = 0.4    from (0:1);    // 1, trigger_ontime
-    parameter real wtrip = 0.1    from (0:inf);  // V, trigger_ontime
-    parameter real idrv  = 50e-3  from [0:inf);  // A, trigger_ontime
-    parameter real vdrv  = 0.25   from (0:inf);  // V, trigger_ontime
+    parameter real tau     = 105e-9   from (0:inf) ;  // s, trigger_ontime
+    parameter real ftrip   = 0.4      from (0:1)   ;  // 1, trigger_ontime
+    parameter real wtrip   = 0.1      from (0:inf) ;  // V, trigger_ontime
+    parameter real idrv    = 12e-3    from [0:inf) ;  // A, trigger_ontime gate rise
+    parameter real vdrv    = 0.25     from (0:inf) ;  // V, trigger_ontime
 
     real rail, lag, drive;
 
@@ -166,12 +171,12 @@ module nicrail_hold_model (VDD, VSS, GATE);
     inout VDD, VSS, GATE;
     electrical VDD, VSS, GATE;
 
-    parameter real vhold   = 4.21    from (0:inf);  // V, hold
-    parameter real gm      = 2e-3    from (0:inf);  // A/V, hold
-    parameter real isrc    = 100e-6  from (0:inf);  // A, hold
-    parameter real isnk    = 70e-6   from (0:inf);  // A, hold
-    parameter real irel    = 180e-6  from [0:inf);  // A, hold
-    parameter real cmiller = 16e-12  from [0:inf);  // F, hold
+    parameter real vhold   = 4.21     from (0:inf) ;  // V, hold
+    parameter real gm      = 2e-3     from (0:inf) ;  // A/V, hold
+    parameter real isrc    = 100e-6   from (0:inf) ;  // A, hold
+    parameter real isnk    = 70e-6    from (0:inf) ;  // A, hold
+    parameter real irel    = 180e-6   from [0:inf) ;  // A, hold
+    parameter real cmiller = 16e-12   from [0:inf) ;  // F, hold
 
     // Crossover current of the output pair. It keeps the split between the
     // source and sink sides smooth through zero.

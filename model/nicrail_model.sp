@@ -12,9 +12,9 @@
 .param steer_n_is    = 6.95e-16  steer_n_n     = 1.013    steer_n_ik    = 0.8
 .param steer_n_rs    = 0.776     steer_n_cj    = 5.83p
 .param clamp_k       = 3.55      clamp_vth     = 0.60     clamp_lambda  = 0.08
-.param clamp_nsub    = 1.4       clamp_cgs     = 11.8p    clamp_cgd     = 3.1p
-.param trigger_tau   = 95n       trigger_ftrip = 0.4      trigger_wtrip = 0.1
-.param trigger_idrv  = 50m       trigger_vdrv  = 0.25
+.param clamp_nsub    = 1.4       clamp_cgs     = 26p      clamp_cgd     = 3.1p
+.param trigger_tau   = 105n      trigger_ftrip = 0.4      trigger_wtrip = 0.1
+.param trigger_idrv  = 12m       trigger_vdrv  = 0.25
 .param hold_vhold    = 4.21      hold_gm       = 2m       hold_isrc     = 100u
 .param hold_isnk     = 70u       hold_irel     = 180u     hold_cmiller  = 16p
 
@@ -58,7 +58,7 @@ Rsense_vss  VSS       VSS_SENSE  25
 * clamp, trigger and hold at the far end
 * The hold model senses and drives on the sense lines. Its currents stay
 * under 0.3 mA, which drops under 10 mV in the 25 ohm lines.
-Nclamp   VDD_CLAMP VSS_CLAMP GATE       nicrail_clamp_tt
+Nclamp   VDD_CLAMP GATE      VSS_CLAMP  nicrail_clamp_tt
 Ntrigger VDD_CLAMP VSS_CLAMP GATE       nicrail_trigger_tt
 Nhold    VDD_SENSE VSS_SENSE GATE       nicrail_hold_tt
 
