@@ -135,6 +135,14 @@ Run the tests of the measurement code and the HBM source:
 
     make test
 
+`make model` compiles the behavioural model, model/nicrail.va, with
+OpenVAF into build/model/nicrail.osdi. model/nicrail_model.sp wires its
+four modules like the macro, and the same zap runs on it from the top of
+the tree with `ngspice -b benches/zap_model.sp`. At the tt defaults that
+run of the model prints a rail peak of 4.21 V, a first rail peak of
+2.36 V and a pad peak of 5.51 V. The model holds the rail at its hold
+level with no overshoot, so its rail peak sits under the schematic's.
+
 `make layout` writes the four leaf cells to build/layout, and `make
 layout-png` redraws doc/layout.png from them. `make crossings` runs each
 block's shortest testbench at the crossings of the ranges (doc/crossings.rst).
@@ -152,6 +160,7 @@ The table lists where each part of the design is kept.
 |---|---|
 | circuits/ | one subcircuit a block, and the top level nicrail.sp |
 | benches/ | ngspice testbenches, the HBM source, and the measurement code |
+| model/ | the behavioural model in Verilog-A and the macro on it |
 | layout/ | the layout script of the four leaf cells and the PNG script |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the range crossings, run outside CI |
