@@ -198,7 +198,7 @@ module nicrail_hold_model (VDD, VSS, GATE);
         I(GATE, VSS) <+ isource - ihold;
 
         // release sink
-        band    = isnk / gm;
+        band      = isnk / gm;
         releasing = 0.5 * (1.0 - tanh((error + 2.0 * band) / band));
         I(GATE, VSS) <+ irel * releasing;
 
