@@ -140,8 +140,12 @@ OpenVAF into build/model/nicrail.osdi. model/nicrail_model.sp wires its
 four modules like the macro, and the same zap runs on it from the top of
 the tree with `ngspice -b benches/zap_model.sp`. At the tt defaults that
 run of the model prints a rail peak of 4.21 V, a first rail peak of
-2.36 V and a pad peak of 5.51 V. The model holds the rail at its hold
-level with no overshoot, so its rail peak sits under the schematic's.
+2.36 V and a pad peak of 5.51 V (model figures, defaults set by hand at
+tt). The model holds the rail at its hold level with no overshoot, so its
+rail peak sits 9% under the schematic's 4.61 V. model/fit.py simulates
+the block circuits at one corner through signoff's header and netlist
+and fits the model's parameters; no bench runs it yet, and the model
+check is not built.
 
 `make layout` writes the four leaf cells to build/layout, and `make
 layout-png` redraws doc/layout.png from them. `make crossings` runs each
