@@ -284,6 +284,14 @@ def printed(text, name):
     return value
 
 
+def capacitance_control(**sources):
+    """Control lines of one AC run at 1 MHz, printing C = |Im(I)| / omega per source."""
+    lines = ["ac lin 1 1meg 1meg", "let omega = 2 * pi * 1e6"]
+    for name, source in sources.items():
+        lines += [f"let {name} = abs(imag(i({source}))) / omega", f'echo "{name} = $&{name}"']
+    return "\n".join(lines) + "\n"
+
+
 # ---------------------------------------------------------------------------
 # Steering
 # ---------------------------------------------------------------------------
@@ -312,13 +320,7 @@ wrdata steer_high_p.txt v(pad_h)
 dc Ihigh 0 -2.7 -0.01
 let drop = -v(pad_h)
 wrdata steer_high_n.txt drop
-ac lin 1 1meg 1meg
-let omega = 2 * pi * 1e6
-let p_cj = abs(imag(i(vvdd))) / omega
-let n_cj = abs(imag(i(vvss))) / omega
-echo "p_cj = $&p_cj"
-echo "n_cj = $&n_cj"
-"""
+""" + capacitance_control(p_cj="vvdd", n_cj="vvss")
 
 
 def fit_steering(runner, vt):
@@ -384,13 +386,7 @@ wrdata clamp_diode.txt v(drain_d)
 dc Vdrain 0 4.5 0.02
 let current = -i(vdrain)
 wrdata clamp_out.txt current
-ac lin 1 1meg 1meg
-let omega = 2 * pi * 1e6
-let gate_cap = abs(imag(i(vgatec))) / omega
-let drain_cap = abs(imag(i(vdrainc))) / omega
-echo "gate_cap = $&gate_cap"
-echo "drain_cap = $&drain_cap"
-"""
+""" + capacitance_control(gate_cap="vgatec", drain_cap="vdrainc")
 
 
 def fit_clamp(runner):
@@ -490,10 +486,7 @@ echo "rail_high = $&rail_high"
 echo "isrc = $&isrc"
 echo "isnk = $&isnk"
 echo "irel = $&irel"
-ac lin 1 1meg 1meg
-let cmiller = abs(imag(i(vmil))) / (2 * pi * 1e6)
-echo "cmiller = $&cmiller"
-"""
+""" + capacitance_control(cmiller="vmil")
 
 
 def fit_hold(runner):
