@@ -4,10 +4,9 @@
 .param cdecap=100p
 .include benches/fixture.inc
 
-* The operating point gets a 1e12 ohm shunt on every node, because the
-* emitter nodes of the trip branches can leave the matrix singular at
-* slow_cold. The shunt carries 1 pA per volt against the nanoamperes of
-* pad leakage.
+* The operating point gets a 1e12 ohm shunt on every node, because with
+* the KLU solver it failed to converge at slow_cold on the schematic. The
+* shunt carries 1 pA per volt against the nanoamperes of pad leakage.
 .option rshunt=1e12
 
 * supply

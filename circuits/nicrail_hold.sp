@@ -108,8 +108,8 @@ XMip   HOLDN HOLD  VDD VDD sg13_hv_pmos w=0.5u l=4u    $ long, little shoot-thro
 XMin   HOLDN HOLD  VSS VSS sg13_hv_nmos w=0.5u l=4u    $ long, little shoot-through
 XMbp   HOLDB HOLDN VDD VDD sg13_hv_pmos w=1u   l=2u    $ second stage, sharp edge into UV
 XMbn   HOLDB HOLDN VSS VSS sg13_hv_nmos w=1u   l=2u    $ second stage, sharp edge into UV
-XRhn   HOLDN VDD VSS rhigh     w=0.5u l=620u           $ 2 Mohm, HOLDN high within about 60 ns
-XRhb   HOLDB VSS VSS rhigh     w=0.5u l=620u           $ 2 Mohm, HOLDB low within about 60 ns
+XRhn   HOLDN VDD VSS rhigh     w=0.5u l=620u           $ 2 Mohm, HOLDN high with no bias
+XRhb   HOLDB VSS VSS rhigh     w=0.5u l=620u           $ 2 Mohm, HOLDB low with no bias
 XMup   UV   HOLDB VDD VDD sg13_hv_pmos w=2u  l=1u      $ UV to the rail below the trip
 XMdn   UV   HOLDB VSS VSS sg13_hv_nmos w=2u  l=0.5u    $ Ms off above the trip
 XMs    GATE UV  SL  VSS sg13_hv_nmos w=100u l=0.45u ng=10 $ full drive at a 0.7 V rail
