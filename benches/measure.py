@@ -129,6 +129,46 @@ def gate_rebounds(gate, current, swing=0.3, min_current=10e-3):
     return count
 
 
+# ---------------------------------------------------------------------------
+# Hold-phase ring
+# ---------------------------------------------------------------------------
+
+NO_HOLD_RING = 99.0
+
+
+def hold_ring(time, rail, level=3.8, start=50e-9, swing=0.01):
+    """Rail at the end of the record minus its lowest value after the hold phase begins.
+
+    The hold phase begins where the rail first rises through `level` after
+    `start`, which passes over the first phase of a zap. The climb itself
+    is no dip, so the lowest value is taken from the first peak after that
+    rise, the running maximum once the rail has fallen `swing` below it. A
+    rail that never falls that far only climbs or stays level, and has no
+    ring. A rail that never rises through `level` after `start` never
+    reached the hold phase, and gets NO_HOLD_RING, which fails any limit.
+    """
+    time = numpy.asarray(time, dtype=float)
+    rail = numpy.asarray(rail, dtype=float)
+    if time.shape != rail.shape or time.size < 2:
+        raise MeasureError("time and rail must be equal records of two samples or more")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    late = numpy.nonzero(time >= start)[0]
+    if late.size < 2:
+        raise MeasureError(f"the record ends before {start:g} s")
+    rising = [index for index in late[1:] if rail[index - 1] < level <= rail[index]]
+    if not rising:
+        return NO_HOLD_RING
+
+    peak = rising[0]
+    for index in range(rising[0], rail.size):
+        if rail[index] > rail[peak]:
+            peak = index
+        elif rail[index] < rail[peak] - swing:
+            return float(rail[-1] - rail[peak:].min())
+    return 0.0
+
+
 def main_report(function):
     """Run a post-script body and turn a measurement error into exit 1."""
     try:

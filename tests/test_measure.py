@@ -161,20 +161,94 @@ def test_thd_post_fails_on_garbled_file(tmp_path):
     assert "thd_dbc" not in result.stdout
 
 
-def test_rebounds_post_counts(tmp_path):
+def zap_record(rail_corners, step=1e-9):
+    """Gate, current and a piecewise-linear rail from (time, value) corners."""
+    times, values = zip(*rail_corners)
+    time = numpy.arange(0.0, times[-1] + step / 2, step)
+    rail = numpy.interp(time, times, values)
+    return time, rail
+
+
+def test_zap_readout_counts_and_rings(tmp_path):
     gate = gate_record([0.0, 4.0, 2.0, 2.5, 1.0])
     time = numpy.arange(gate.size) * 1e-9
     write_wrdata(tmp_path / "zap_gate.txt", time, gate, numpy.ones_like(gate))
-    result = run_post("rebounds.py", tmp_path)
+    rail = numpy.interp(time, [0, 60e-9, 200e-9, 300e-9, time[-1]], [2.0, 2.0, 4.6, 3.9, 4.2])
+    write_wrdata(tmp_path / "zap_wave.txt", time, rail, rail + 1.0, gate)
+    result = run_post("zap_readout.py", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.strip() == "gate_rebounds = 1"
+    lines = result.stdout.strip().splitlines()
+    assert lines[0] == "gate_rebounds = 1"
+    assert lines[1] == "rail_hold_ring_v = 0.3000"
 
 
-def test_rebounds_post_fails_on_short_row(tmp_path):
+def test_zap_readout_fails_on_short_row(tmp_path):
     (tmp_path / "zap_gate.txt").write_text("0 1 0 1\n1e-9 2 1e-9\n")
-    result = run_post("rebounds.py", tmp_path)
+    result = run_post("zap_readout.py", tmp_path)
     assert result.returncode != 0
     assert "gate_rebounds" not in result.stdout
+
+
+def test_zap_readout_fails_without_wave_file(tmp_path):
+    gate = gate_record([0.0, 4.0, 2.0, 2.5, 1.0])
+    time = numpy.arange(gate.size) * 1e-9
+    write_wrdata(tmp_path / "zap_gate.txt", time, gate, numpy.ones_like(gate))
+    result = run_post("zap_readout.py", tmp_path)
+    assert result.returncode != 0
+    assert "rail_hold_ring_v" not in result.stdout
+
+
+# ---------------------------------------------------------------------------
+# Hold-phase ring
+# ---------------------------------------------------------------------------
+
+def test_ring_is_end_minus_lowest_after_the_rise():
+    # rises through 3.8 V at 150 ns, overshoots, dips to 3.9 V, ends at 4.2 V
+    time, rail = zap_record([(0, 2.0), (60e-9, 2.0), (200e-9, 4.6), (300e-9, 3.9), (2e-6, 4.2)])
+    assert measure.hold_ring(time, rail) == pytest.approx(0.3, abs=1e-9)
+
+
+def test_ring_ignores_the_first_phase():
+    # a 4.5 V first peak and its fall to 1.0 V before 50 ns do not count
+    time, rail = zap_record([(0, 0.0), (10e-9, 4.5), (40e-9, 1.0), (60e-9, 2.0),
+                             (200e-9, 4.3), (2e-6, 4.2)])
+    assert measure.hold_ring(time, rail) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ring_of_a_rail_that_settles_from_below_is_zero():
+    time, rail = zap_record([(0, 2.0), (100e-9, 3.0), (1e-6, 4.0), (2e-6, 4.2)])
+    assert measure.hold_ring(time, rail) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ring_sign_follows_the_end_value():
+    # end above the dip gives a positive ring, never the dip below the end
+    time, rail = zap_record([(0, 2.0), (60e-9, 2.0), (200e-9, 4.6), (300e-9, 3.7), (2e-6, 4.25)])
+    assert measure.hold_ring(time, rail) == pytest.approx(0.55, abs=1e-9)
+    time, rail = zap_record([(0, 2.0), (60e-9, 2.0), (200e-9, 4.6), (300e-9, 4.4), (2e-6, 4.25)])
+    assert measure.hold_ring(time, rail) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ring_takes_the_first_rise():
+    # two rises through 3.8 V: the dip between them counts
+    time, rail = zap_record([(0, 2.0), (60e-9, 2.0), (200e-9, 4.4), (300e-9, 3.5),
+                             (400e-9, 4.3), (2e-6, 4.2)])
+    assert measure.hold_ring(time, rail) == pytest.approx(0.7, abs=1e-9)
+
+
+def test_ring_without_a_hold_phase_fails():
+    time, rail = zap_record([(0, 2.0), (60e-9, 2.0), (2e-6, 3.5)])
+    assert measure.hold_ring(time, rail) == measure.NO_HOLD_RING
+    assert measure.hold_ring(time, rail) > 0.15
+
+
+def test_ring_rejects_bad_records():
+    time, rail = zap_record([(0, 2.0), (2e-6, 4.2)])
+    with pytest.raises(measure.MeasureError):
+        measure.hold_ring(time[:-1], rail)
+    with pytest.raises(measure.MeasureError):
+        measure.hold_ring(time[::-1], rail)
+    with pytest.raises(measure.MeasureError):
+        measure.hold_ring(time[:40], rail[:40])
 
 
 def test_read_wrdata_rejects_disagreeing_time(tmp_path):

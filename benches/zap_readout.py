@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# rebounds.py    clamp gate rebound count of a zap
+# zap_readout.py    gate rebounds and hold ring of a zap
 # ---------------------------------------------------------------------------
 import os
 import sys
@@ -12,6 +12,9 @@ def report():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     time, (gate, current) = measure.read_wrdata(os.path.join(folder, "zap_gate.txt"), 2)
     print(f"gate_rebounds = {measure.gate_rebounds(gate, current)}")
+
+    time, (rail, pad, gate) = measure.read_wrdata(os.path.join(folder, "zap_wave.txt"), 3)
+    print(f"rail_hold_ring_v = {measure.hold_ring(time, rail):.4f}")
 
 
 if __name__ == "__main__":
