@@ -39,10 +39,17 @@ Xcurrent    VC GDC GLC loop_core vac=0 iac=1
 * crossing.
 .control
 set num_threads=1
+
 foreach current 1m 10m 100m 1
   alterparam idc = $current
   reset
   destroy all
+
+  * Newton alone stalls on the gated source and sink of the hold block.
+  * The transient fallback then ramps the supplies and the forced current
+  * up over 10 us, a power-up like the hold bench's, and Newton finishes
+  * from there. reset clears the setting, so it is given at each current.
+  optran 0 0 0 10n 10u 0
   op
   let rail_v = v(VV)
   let gate_v = v(GLV)

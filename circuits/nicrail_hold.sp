@@ -12,13 +12,13 @@
 * detector reads low at any rail where the emitters conduct. The divider
 * ratio sets the trip at 3.44 bandgap voltages. Every part here returns to
 * VSS_SENSE, so the sense lines carry the divider current only.
-* The capacitors give nearly the DC ratio on a fast rail, so X keeps up on
-* the 9 V/us rise after a zap and the rail stops near the hold level. At
-* the full DC ratio, the release after a 3.6 V step tripped the detector
-* while the bias was boosted, and held the clamp on.
+* The capacitors set the fast ratio to the loaded DC ratio at the trip,
+* 0.27 cold and 0.25 hot, so X follows the 9 V/us rise after a zap as it
+* does at DC. The branch load is PTAT and no capacitor ratio tracks it, so
+* the fast ratio sits at the cold end, where the branches also lag most.
 XRtop  VDD_SENSE X  VSS_SENSE rhigh    w=1u   l=950u   $ 1.41 Mohm
-XRsh   X  VSS_SENSE VSS_SENSE rhigh    w=1u   l=405u   $ 0.6 Mohm, ratio 3.44 with the branch load
-XCtop  VDD_SENSE X             cap_cmim w=35u  l=35u    $ 1.8 pF, fast ratio 0.25 against 0.29 at DC
+XRsh   X  VSS_SENSE VSS_SENSE rhigh    w=1u   l=425u   $ 0.63 Mohm, ratio 3.36 with the branch load
+XCtop  VDD_SENSE X             cap_cmim w=38.7u l=38.7u $ 2.2 pF, fast ratio 0.28
 XCsh   X  VSS_SENSE            cap_cmim w=62u  l=62u    $ 5.6 pF
 
 XR2a   X  A  VSS_SENSE rhigh w=0.5u l=620u              $ 2 Mohm, forces equal currents
@@ -38,13 +38,20 @@ XQb8   VSS_SENSE VSS_SENSE E pnpMPA a=2p p=6u          $ unit emitter, 8 of 8
 * ---------------------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------------------
-* XCb adds C dV/dt to the standby current while the rail rises, so the
-* loop is fast when the rail crosses the trip on a ramp.
 XRb    VDD  NB  VSS rhigh      w=0.5u l=4216u          $ 13.6 Mohm, about 0.2 uA at 3.3 V
-XCb    VDD  NB      cap_cmim   w=58u  l=58u            $ 3.3 pF, 21 uA at 6.5 V/us
 XMnb   NB  NB  VSS VSS sg13_hv_nmos w=2u   l=4u        $ long, low mismatch
 XMnbo  PB  NB  VSS VSS sg13_hv_nmos w=2u   l=4u        $ 1:1 into the tail line
 XMpb   PB  PB  VDD VDD sg13_hv_pmos w=4u   l=2u        $ tail line reference
+
+* rail-slope boost
+* XCb adds C dV/dt to the tails while the rail rises, so the loop is fast
+* when the rail crosses the trip on a ramp. It charges a node of its own
+* through a 1:5 mirror, because on the standby node its charge kept the
+* tails at tens of microamperes for a microsecond after the rail stopped.
+XCb    VDD  NC      cap_cmim   w=21.2u l=21.2u         $ 0.66 pF, 33 uA into PB at 10 V/us
+XMnc   NC  NC  VSS VSS sg13_hv_nmos w=2u   l=4u        $ boost diode
+XMnco  PB  NC  VSS VSS sg13_hv_nmos w=10u  l=4u        $ 1:5 into the tail line
+XRnc   NC  VSS VSS rhigh       w=0.5u l=620u           $ 2 Mohm, empties NC below the diode
 
 * gate-keyed boost
 * Mb follows GATE into Rz until Ma takes the surplus, so the boost grows
@@ -72,7 +79,12 @@ XMx2   D2 D1 VSS VSS sg13_hv_nmos w=3.2u l=4u          $ 0.8 of the diode
 * ---------------------------------------------------------------------------
 * Men keeps the source side off until X is high enough for the trip
 * branches to conduct, because the preamplifier has no defined output at a
-* low rail.
+* low rail. The source into GATE acts only while the release sink is off
+* (Mse), and the sink only while the flag is up (Msw). Both mirrors are
+* then plain 10x copies, so the loop settles where the two halves of the
+* tail are equal at any bias. A source resistor on the sink alone moved
+* that point with the boost and gave the hold a negative output
+* resistance.
 XMt2   S2 PB VDD VDD sg13_hv_pmos w=4u  l=2u           $ 1:1 tail
 XM3    D3 D2 S2  VDD sg13_hv_pmos w=50u l=1u           $ weak inversion, high gm
 XM4    D4 D1 S2  VDD sg13_hv_pmos w=50u l=1u           $ matched to M3
@@ -82,16 +94,19 @@ XMn3o  P3 D3 P3E VSS sg13_hv_nmos w=4u  l=2u           $ 1:1 turn
 XMen   P3E X VSS VSS sg13_hv_nmos w=4u  l=1u           $ source enable
 XMp3   P3 P3 VDD VDD sg13_hv_pmos w=4u  l=2u           $ source reference
 XCp3   VDD P3 cap_cmim w=14u l=14u                     $ 0.3 pF, holds P3 against a VSS bounce on GATE
-XMp3o  GATE P3 VDD VDD sg13_hv_pmos w=40u l=2u ng=10   $ 10x source into GATE
+XMp3o  GATE P3 SP3 VDD sg13_hv_pmos w=40u l=2u ng=10   $ 10x source into GATE
+XMse   SP3  UV VDD VDD sg13_hv_pmos w=16u l=0.45u ng=4 $ source off while the release sink is on
 XMn4o  GATE D4 S4  VSS sg13_hv_nmos w=40u l=2u ng=10   $ 10x sink
-XR4    S4   VSS VSS rppd       w=1u   l=37u            $ 10 kohm, caps the sink near 70 uA
+XMsw   S4 HOLDB VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ sink off during the release, no runaway with the boost
 
 * ---------------------------------------------------------------------------
 * Release sink
 * ---------------------------------------------------------------------------
-* HOLD rises once four times the source side exceeds half the sink side,
-* so it is firmly high at balance. A quarter of the sink side left it high
-* at a hot 3.6 V rail while the bias was boosted. Two long inverters square
+* HOLD rises once four times the source side exceeds two and a half
+* times the sink side, and falls only under half of it. The rise is well
+* short of balance, so HOLD is firmly high in a hold, and the hysteresis
+* keeps a short misreading at the end of a fast rail climb from raising
+* it at 3.6 V. Two long inverters square
 * it up before the UV stage, because a flag left halfway after a VSS bounce
 * would draw shoot-through in the UV stage. Below the trip UV is a logic
 * high at the rail itself, so Ms clears the gate at a collapsed rail of
@@ -103,6 +118,8 @@ XR4    S4   VSS VSS rppd       w=1u   l=37u            $ 10 kohm, caps the sink 
 * and draw about 2 uA each only in a hold.
 XMhf   HOLD P3  VDD VDD sg13_hv_pmos w=16u l=2u        $ four times the source side
 XMhs   HOLD D4  VSS VSS sg13_hv_nmos w=2u  l=2u        $ half the sink side against the flag
+XMhs2  HOLD D4  HS2 VSS sg13_hv_nmos w=8u  l=2u        $ one more sink side while HOLD is low
+XMhsw  HS2 HOLDN VSS VSS sg13_hv_nmos w=2u  l=0.5u      $ hysteresis switch
 XRhf   HOLD VSS VSS rhigh      w=0.5u l=1550u          $ 5 Mohm, flag low with no bias
 XMip   HOLDN HOLD  VDD VDD sg13_hv_pmos w=0.5u l=4u    $ long, little shoot-through
 XMin   HOLDN HOLD  VSS VSS sg13_hv_nmos w=0.5u l=4u    $ long, little shoot-through

@@ -632,8 +632,8 @@ HOLD_PNP_PITCH = (6.4, 6.92)
 
 # track order from the bottom, which only sets the crossings
 HOLD_TRACKS = [
-    "VSS", "SL", "UV", "HOLDB", "HOLDN", "HOLD", "S4", "P3E", "P3", "D4", "D3", "S2", "D2", "D1",
-    "S1", "Z", "Y", "PB", "NB", "E", "B", "A", "X", "VSS_SENSE", "VDD_SENSE", "GATE", "VDD",
+    "VSS", "SL", "UV", "HOLDB", "HOLDN", "HS2", "HOLD", "S4", "P3E", "SP3", "P3", "D4", "D3", "S2", "D2", "D1",
+    "S1", "Z", "Y", "PB", "NC", "NB", "E", "B", "A", "X", "VSS_SENSE", "VDD_SENSE", "GATE", "VDD",
 ]
 HOLD_PORTS = ["VDD", "VSS", "VDD_SENSE", "VSS_SENSE", "GATE"]
 SPACE = {"Metal1": 0.18, "Metal3": 0.21}
@@ -903,6 +903,8 @@ def draw_hold():
         "tap",
         (2.0, 4.0, 1, ("NB", "VSS"), "NB"),                  # Mnb
         (2.0, 4.0, 1, ("PB", "VSS"), "NB"),                  # Mnbo
+        (2.0, 4.0, 1, ("NC", "VSS"), "NC"),                  # Mnc
+        (10.0, 4.0, 1, ("PB", "VSS"), "NC"),                 # Mnco
         (2.0, 1.0, 1, ("Y", "VSS"), "Z"),                    # Ma
         (10.0, 1.0, 1, ("PB", "Z"), "Y"),                    # Mb
         "tap",
@@ -916,7 +918,11 @@ def draw_hold():
         (4.0, 1.0, 1, ("P3E", "VSS"), "X"),                  # Men
         "tap",
         (40.0, 2.0, 10, ("S4", "GATE"), "D4"),               # Mn4o
+        (20.0, 0.45, 2, ("S4", "VSS"), "HOLDB"),             # Msw
         (2.0, 2.0, 1, ("HOLD", "VSS"), "D4"),                # Mhs
+        (8.0, 2.0, 1, ("HOLD", "HS2"), "D4"),                # Mhs2
+        (2.0, 0.5, 1, ("HS2", "VSS"), "HOLDN"),              # Mhsw
+        "tap",
         (0.5, 4.0, 1, ("HOLDN", "VSS"), "HOLD"),             # Min
         (1.0, 2.0, 1, ("HOLDB", "VSS"), "HOLDN"),            # Mbn
         (2.0, 0.5, 1, ("UV", "VSS"), "HOLDB"),               # Mdn
@@ -951,7 +957,8 @@ def draw_hold():
         (1.0, 2.0, 1, ("HOLDB", "VDD"), "HOLDN"),            # Mbp
         (2.0, 1.0, 1, ("UV", "VDD"), "HOLDB"),               # Mup
         "tap",
-        (40.0, 2.0, 10, ("VDD", "GATE"), "P3"),              # Mp3o
+        (40.0, 2.0, 10, ("SP3", "GATE"), "P3"),              # Mp3o
+        (16.0, 0.45, 4, ("VDD", "SP3"), "UV"),               # Mse
         "tap",
     ])
     drawing.rect("NWell", pmos_left - 1.0, HOLD_ROW_TOP - HOLD_PMOS_TAP - 0.9, pmos_right + 1.0, HOLD_ROW_TOP + 0.9)
@@ -969,8 +976,8 @@ def draw_hold():
         ("rhigh", "Rbl", 0.5, 310.0,  4,  ("GATE", "VSS")),
         ("rhigh", "Rhn", 0.5, 620.0,  8,  ("HOLDN", "VDD")),
         ("rhigh", "Rhb", 0.5, 620.0,  8,  ("HOLDB", "VSS")),
+        ("rhigh", "Rnc", 0.5, 620.0,  8,  ("NC", "VSS")),
         ("rppd",  "Rz",  1.0, 155.0,  2,  ("Z", "VSS")),
-        ("rppd",  "R4",  1.0, 37.0,   1,  ("VSS", "S4")),
         ("rppd",  "Rs",  1.0, 14.3,   1,  ("VSS", "SL")),
     ):
         x = resistor_bank(drawing, channel, pcell, x, base, w, segment(l, count), {name: ends}, [name] * count)
@@ -983,7 +990,7 @@ def draw_hold():
     x = reference + 2.0
     for name, w, l, count, ends in (
         ("Rtop", 1.0, 950.0, 16, ("VDD_SENSE", "X")),
-        ("Rsh",  1.0, 405.0, 6,  ("X", "VSS_SENSE")),
+        ("Rsh",  1.0, 425.0, 6,  ("X", "VSS_SENSE")),
     ):
         x = resistor_bank(drawing, channel, "rhigh", x, base, w, segment(l, count), {name: ends}, [name] * count)
         x += HOLD_GROUP_GAP
@@ -993,7 +1000,7 @@ def draw_hold():
     x += HOLD_GROUP_GAP + 0.6
     x = resistor_bank(drawing, channel, "rhigh", x, base, 0.5, segment(83.0, 2), {"R1": ("B", "E")}, ["R1"] * 2)
     x = pnp_array(drawing, channel, x + HOLD_GROUP_GAP, base)
-    height = max(segment(l, count) for l, count in ((950.0, 16), (405.0, 6), (620.0, 10), (83.0, 2)))
+    height = max(segment(l, count) for l, count in ((950.0, 16), (425.0, 6), (620.0, 10), (83.0, 2)))
     drawing.rect("DigiBnd", reference, base - 1.4, x + 1.0, base + height + 1.0)
 
     # -----------------------------------------------------------------------
@@ -1004,8 +1011,8 @@ def draw_hold():
     falls = [box.center().x for layer, _, box in channel.pads if layer == "Metal3"]
     falls += [x for _, x, _, layer in channel.pins if layer == "Metal3"]
     x = -0.6
-    for side, plates in ((72.83, ("VDD", "GATE")), (72.83, ("VDD", "GATE")), (58.0, ("VDD", "NB")),
-                         (14.0, ("VDD", "P3")), (35.0, ("VDD_SENSE", "X")), (62.0, ("X", "VSS_SENSE"))):
+    for side, plates in ((72.83, ("VDD", "GATE")), (72.83, ("VDD", "GATE")), (21.2, ("VDD", "NC")),
+                         (14.0, ("VDD", "P3")), (38.7, ("VDD_SENSE", "X")), (62.0, ("X", "VSS_SENSE"))):
         while any(abs(pin - fall) < clear for pin, clear in ((x + 2.6, 1.5), (x + side - 1.9, 2.0)) for fall in falls):
             x += 0.5
         x = mim(drawing, channel, x, base + 3.5, side, side, plates) + 1.0
