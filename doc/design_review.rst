@@ -7,8 +7,9 @@ nicrail design review record
 
 The plan was reviewed against the specification before the first circuit
 was drawn, and a second review added two cases later. The first cut was
-then reviewed as a whole circuit (DR12 to DR18), and the repair plan once
-more before work on it (DR19 to DR23). Every finding below was worked
+then reviewed as a whole circuit (DR12 to DR18), the repair plan once
+more before work on it (DR19 to DR23), and the drawn core (DR24 to DR26,
+section 5). Every finding below was worked
 again on the current schematic. Unless a block testbench or an
 outside-CI run is named, a figure comes from the schematic in the
 ``signoff run signoff/nicrail.toml`` of the hold redesign, worst over the
@@ -304,3 +305,60 @@ the configuration and the block testbenches and do not change.
        released as in DR13.
      - As in DR13.
 
+
+5. Findings on the drawn core
+=============================
+
+The review of the drawn core found that the hold phase, not the
+discharge, set the 2 kV peaks, and that the loop balance moved with the
+bias boost. The hold block was changed as the note on the hold-phase
+overshoot describes. Figures come from ``signoff run
+signoff/nicrail.toml`` on the extracted cells at revision 7b20db4 (29.8
+min on 8 cores), worst over the four corners unless named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR24
+     - The 2 kV rail and pad peaks at slow_cold (4.94 V, 5.89 V) came
+       from the hold phase, because the trip divider's fast ratio was
+       0.24, and across 30 samples there the rail row held only below
+       3 sigma.
+     - high
+     - Fast ratio 0.28, at the loaded DC ratio of the cold trip. The sink
+       mirror lost its source resistor and both halves of the output
+       stage are gated by the release flag, so the trip no longer moves
+       with the boost. The flag has hysteresis, and the rail-slope boost
+       charges a node of its own.
+     - zap: rail 4.66 V and pad 5.61 V (slow_cold). zap_hold_peak: 4.34 to
+       4.66 V, missed at slow_cold and listed with eight recorded
+       attempts. zap_rail_peak_mismatch_slow_cold: 4.60 to 4.74 V, mean
+       4.66 V and sigma 40 mV, 8.7 sigma under 5.0 V; the pad 5.61 to
+       5.67 V. step_release: 4.1 to 16.3 uA, now met, and 9.0 to 12.9 uA
+       over 30 samples at slow_hot (signoff sim, step bench). In a
+       probed rerun of the slow_cold zap the trip inputs cross on the
+       release at a rail near 4.03 V, against a 1 mA hold level of
+       4.06 V, and the flag rises about 80 ns later near 4.5 V, which
+       sets the peak.
+   * - DR25
+     - After its overshoot the tt rail fell from 4.58 to 3.95 V, and to
+       3.67 V on one mismatch sample.
+     - medium
+     - As DR24. The undershoot came from the same shifted balance, which
+       held the rail low while the boost decayed.
+     - zap_hold_ring: 0 to 0.012 V at every corner, 0 to 0.013 V over the
+       tt and slow_cold samples.
+   * - DR26
+     - The rail after a fired clamp fell from 4.13 V at 1 mA to 3.94 V at
+       1 A at slow_cold.
+     - low
+     - The cause, the gate-keyed boost against the sink resistor, is in
+       the note on the holding slope. The resistor was removed for DR24.
+     - holding: 4.03 to 4.16 V at slow_cold from 100 uA to 1 A, and 4.03
+       to 4.38 V at every corner, rising with current.

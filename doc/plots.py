@@ -1,12 +1,13 @@
 # ---------------------------------------------------------------------------
 # plots.py    datasheet plots from fresh bench runs
 # ---------------------------------------------------------------------------
-"""Run the zap and thd testbenches at tt and plot what they wrote.
+"""Run the zap and thd testbenches and plot what they wrote.
 
 Every curve comes from the run made here, never from a stored waveform.
 """
 
 import os
+import shutil
 import subprocess
 import sys
 
@@ -23,20 +24,24 @@ CONFIG = "signoff/nicrail.toml"
 
 
 def run_bench(bench, corner="tt"):
-    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"],
-                   cwd=ROOT, check=True)
-    return os.path.join(ROOT, "build", "signoff", f"nicrail.sim.{bench}", "spec", bench)
+    # signoff sim exits 1 when a row is missed, which still leaves the
+    # waveforms. The folder is emptied first, so a run that wrote none
+    # fails in read_wrdata instead of plotting an older run.
+    folder = os.path.join(ROOT, "build", "signoff", f"nicrail.sim.{bench}")
+    shutil.rmtree(folder, ignore_errors=True)
+    subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"], cwd=ROOT)
+    return os.path.join(folder, "spec", bench)
 
 
 # ---------------------------------------------------------------------------
 # Zap waveforms
 # ---------------------------------------------------------------------------
 
-def plot_zap():
-    folder = os.path.join(run_bench("zap"), "tt")
+def plot_zap(corner):
+    folder = os.path.join(run_bench("zap", corner), corner)
     time, (rail, pad, gate) = measure.read_wrdata(os.path.join(folder, "zap_wave.txt"), 3)
     figure, axes = pyplot.subplots(1, 2, figsize=(9, 3.4), sharey=True)
-    for axis, stop in zip(axes, (60e-9, 2e-6)):
+    for axis, stop in zip(axes, (60e-9, 3e-6)):
         keep = time <= stop
         scale = 1e9 if stop < 1e-6 else 1e6
         axis.plot(time[keep] * scale, pad[keep], label="PAD0")
@@ -48,9 +53,9 @@ def plot_zap():
     axes[0].axhline(6.0, color="grey", linestyle=":", linewidth=1)
     axes[0].axhline(5.0, color="grey", linestyle="--", linewidth=1)
     axes[1].legend(loc="upper right", fontsize=8)
-    figure.suptitle("Positive 2 kV HBM zap, PAD0 to VSS, tt, schematic", fontsize=10)
+    figure.suptitle(f"Positive 2 kV HBM zap, PAD0 to VSS, {corner}, extracted layout", fontsize=10)
     figure.tight_layout()
-    figure.savefig(os.path.join(ROOT, "doc", "zap_tt.png"), dpi=90)
+    figure.savefig(os.path.join(ROOT, "doc", f"zap_{corner}.png"), dpi=90)
 
 
 # ---------------------------------------------------------------------------
@@ -72,11 +77,12 @@ def plot_thd():
     axis.set_ylim(-180, 5)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    axis.set_title("Pad spectrum, 2.8 Vpp from 1 kohm, tt, schematic", fontsize=10)
+    axis.set_title("Pad spectrum, 2.8 Vpp from 1 kohm, tt, extracted layout", fontsize=10)
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "thd_tt.png"), dpi=90)
 
 
 if __name__ == "__main__":
-    plot_zap()
+    plot_zap("tt")
+    plot_zap("slow_cold")
     plot_thd()

@@ -133,8 +133,15 @@ Status
 ------
 
 Open. No attempt meets 30 ns at every corner without losing a met row
-or worsening step_release, so the hold block is unchanged. The best
+or worsening step_release, so the hold block was not changed for this row. The best
 figure was 27.4 ns at slow_hot (attempt 4), at the cost of
 step_release. The misreading of the preamplifier for about 2 us after
 a fast rail event is the common limit: a fix to its recovery would let
 P3 be made fast, and would also serve step_release.
+
+After the changes of the note on the hold-phase overshoot the row reads
+64 to 81 ns on the extracted cells (signoff run of the macro
+configuration at revision 7b20db4), slower than before. The rail-slope
+boost now reaches the tails through a 0.66 pF node, and HOLD has to pass
+5/8 of the sink side before it rises. No attempt aimed at this row was
+made with the new block, and it stays listed.

@@ -21,7 +21,7 @@ clamp current from above.
 Fix
 ---
 
-Open. The attempts so far, each on scratch copies of the schematic:
+The attempts, the first four on scratch copies of the schematic:
 
 1. The release limit resistor at 6, 5, 4.3 and 4.0 kohm, which leaves the
    bias more time to settle: with 4.3 kohm and a 2.2 pF boost the step
@@ -53,5 +53,13 @@ Open. The attempts so far, each on scratch copies of the schematic:
    the bias node at 1.1 V against 0.77 V at rest (step testbench probe,
    extracted layout).
 
-A boost that is cut off once the release flag is low, or a bias node
-emptied by a switched discharge, is the next design step.
+
+6. The rail-slope boost now charges a node of its own, 0.66 pF into a
+   1:5 mirror with a 2 Mohm leak, so its charge leaves the tails soon
+   after the rail stops, and the source into GATE is off while the
+   release sink is on (note on the hold-phase overshoot). The step then
+   reads 4.1 to 16.3 uA at every corner (signoff run of the macro
+   configuration at revision 7b20db4, extracted layout), and 9.0 to
+   12.9 uA over 30 mismatch samples at slow_hot (step testbench,
+   extracted layout). step_release is met, and its pending row was
+   removed.

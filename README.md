@@ -22,10 +22,10 @@ about 4.2 V, set above the highest supply of 3.6 V.
 
 During a 2 kV zap the trigger holds the clamp gate at the rail for about
 100 ns. A current-limited release sink then lets the gate fall, so the rail
-climbs at 8 to 10 V/us and reaches the hold level only once the discharge
-is under about 70 mA. The hold loop then keeps the rail near its level until
-the discharge has gone (doc/zap_tt.png, drawn by doc/plots.py from a fresh
-zap run at tt on the schematic).
+climbs at 8 to 10 V/us to the hold level. There the release flag turns the
+sink off and the hold loop keeps the rail near its level until the
+discharge has gone (doc/zap_tt.png and doc/zap_slow_cold.png, drawn by
+doc/plots.py from fresh zap runs on the extracted layout).
 
 The steering devices sit at the pads and the ports. The clamp, trigger and
 hold blocks sit behind the rail wire loads, and the hold loop senses the rail
@@ -39,48 +39,63 @@ extracted leaf cells: `make layout` draws the four cells, and signoff
 extracts them and simulates them inside the top-level netlist with its
 rail wire loads and sense lines. The table gives the worst figure over
 the four corners (tt, slow_cold, slow_hot, fast_hot) and, where named,
-over 30 fixed-seed mismatch samples at tt. The extracted figures come
-from `signoff run signoff/nicrail.toml` in CI on a clean clone. The
-schematic figures come from the CI run at the commit that added the
-extracted configuration (b4d9e5b), before the flag inverters of the hold
-block got their pull resistors; they are kept for comparison.
+over 30 fixed-seed mismatch samples. Every figure is from the extracted
+layout, in `signoff run signoff/nicrail.toml` at revision 7b20db4 on 8
+cores, the hold block as it now stands.
 
-| Row | Limit | Extracted | Schematic | Where (extracted) | Bench | Status |
-|---|---|---|---|---|---|---|
-| Pad peak, 2 kV, four pad zaps, tt | < 6.0 V | 5.52 V | 5.50 V | tt | zap_pairs | met |
-| Pad peak, 2 kV, four pad zaps | < 6.0 V | 5.89 V | 5.61 V | slow_cold | zap_pairs | met |
-| Same, core decoupling 0 and 1 nF (own row) | < 6.0 V | 5.90 V | | slow_cold, 1 nF | zap_pairs | met |
-| Rail peak, positive 2 kV to VSS | < 5.0 V | 4.94 V | 4.59 V | slow_cold | zap | met |
-| Same, core decoupling 0 and 1 nF (own row) | < 5.0 V | 4.96 V | | slow_cold, 1 nF | zap | met |
-| Pad peak, positive 2 kV to VSS | < 6.0 V | 5.89 V | 5.61 V | slow_cold | zap | met |
-| Clamp gate rebounds | 0 | 0 | 0 | all | zap | met |
-| Rail peak, 2 kV, 30 mismatch samples (own row) | < 5.0 V | 4.67 V | 4.79 V | tt | zap | met |
-| Rail peak, 4 kV (stretch) | < 5.5 V | 4.86 V | 4.58 V | slow_cold | zap4k | met |
-| Rail at 1 mA, 30 samples | 3.8 to 4.6 V | 3.95 to 4.40 V | 4.04 to 4.45 V | tt | hold | met |
-| Rail at 1 mA, corners | 3.8 to 4.6 V | 4.13 to 4.30 V | 4.13 to 4.29 V | all | hold | met |
-| Rail after a fired clamp, 100 uA to 1 A (own row) | > 3.8 V | 3.94 V | 3.93 V | slow_cold, 1 A | holding | met |
-| Rail at 1 A after a fired clamp (own row) | < 5.0 V | 4.01 V | 4.01 V | fast_hot | holding | met |
-| Hold loop phase margin, 1 mA to 1 A | > 60 deg | 102.4 deg | 102.5 deg | slow_cold | stability | met |
-| Same, core decoupling 0 and 1 nF (own row) | > 60 deg | 87.2 deg | 93.6 deg | slow_cold, 0 nF | stability | met |
-| Start-up hold level | 3.8 to 4.6 V | 4.13 V | 4.13 V | slow_cold | startup | met |
-| Start-up rail peak (own row) | < 5.0 V | 4.79 V | 4.68 V | slow_cold | startup | met |
-| Clamp current after 1 us ramp | < 20 uA | 9.6 uA | 9.7 uA | fast_hot | ramp | met |
-| Clamp current after 2 V bounce | < 20 uA | 7.4 uA | 7.6 uA | fast_hot | bounce | met |
-| Clamp current after a 20 ns step, stiff and limited (own row) | < 20 uA | 26.1 uA | 28.4 uA | slow_hot | step | missed |
-| Detector settling, step to 4.5 V (own row) | < 30 ns | 31 to 55 ns | 36 to 57 ns | all | hold_settle | missed |
-| THD, 3.0 and 3.6 V | < -72 dBc | -75.2 dBc | -80.0 dBc | slow_hot, 3.6 V | thd | met |
-| THD (stretch) | < -80 dBc | -75.2 dBc | -80.0 dBc | slow_hot, 3.6 V | thd | missed |
-| Pad leakage at 125 C | < 50 nA | 23.3 nA | 43.6 nA | fast_hot | leakage | met |
-| Standby current, 3.3 V, 27 C | < 4 uA | 2.53 uA | 2.53 uA | tt | standby | met |
-| Model against transistors | < 10 % | | | | model_check | not built |
+| Row | Limit | Figure | Where | Bench | Status |
+|---|---|---|---|---|---|
+| Pad peak, 2 kV, four pad zaps, tt | < 6.0 V | 5.50 V | tt | zap_pairs | met |
+| Pad peak, 2 kV, four pad zaps | < 6.0 V | 5.61 V | slow_cold | zap_pairs | met |
+| Same, core decoupling 0 and 1 nF (own row) | < 6.0 V | 5.61 V | slow_cold, 0 nF | zap_pairs | met |
+| Rail peak, positive 2 kV to VSS | < 5.0 V | 4.66 V | slow_cold | zap | met |
+| Same, core decoupling 0 and 1 nF (own row) | < 5.0 V | 4.67 V | slow_cold, 0 nF | zap | met |
+| Pad peak, positive 2 kV to VSS | < 6.0 V | 5.61 V | slow_cold | zap | met |
+| Clamp gate rebounds | 0 | 0 | all | zap | met |
+| Hold-phase rail peak, 0, 100 pF and 1 nF (own rows) | < 4.6 V | 4.67 V | slow_cold, 0 nF | zap | missed |
+| Hold-phase ring (own row) | < 0.15 V | 0.012 V | tt | zap | met |
+| Same, 30 samples at tt and slow_cold (own row) | < 0.15 V | 0.013 V | tt | zap | met |
+| Rail peak, 30 samples at tt (own row) | < 5.0 V | 4.60 V | tt | zap | met |
+| Rail peak, 30 samples at slow_cold, mean plus 3 sigma (own row) | < 5.0 V | 4.78 V | slow_cold | zap | met |
+| Pad peak, 30 samples at slow_cold, mean plus 3 sigma (own row) | < 6.0 V | 5.67 V | slow_cold | zap | met |
+| Rail peak, 4 kV (stretch) | < 5.5 V | 4.58 V | slow_cold | zap4k | met |
+| Rail at 1 mA, 30 samples | 3.8 to 4.6 V | 3.98 to 4.36 V | tt | hold | met |
+| Rail at 1 mA, corners | 3.8 to 4.6 V | 4.06 to 4.26 V | all | hold | met |
+| Rail after a fired clamp, 100 uA to 1 A (own row) | > 3.8 V | 4.03 V | slow_cold, 100 uA | holding | met |
+| Rail at 1 A after a fired clamp (own row) | < 5.0 V | 4.38 V | slow_hot | holding | met |
+| Hold loop phase margin, 1 mA to 1 A | > 60 deg | 102.4 deg | slow_cold | stability | met |
+| Same, core decoupling 0 and 1 nF (own row) | > 60 deg | 88.4 deg | slow_cold, 0 nF | stability | met |
+| Start-up hold level | 3.8 to 4.6 V | 4.06 to 4.26 V | all | startup | met |
+| Start-up rail peak (own row) | < 5.0 V | 4.64 V | slow_cold | startup | met |
+| Clamp current after 1 us ramp | < 20 uA | 6.7 uA | fast_hot | ramp | met |
+| Clamp current after 2 V bounce | < 20 uA | 6.8 uA | fast_hot | bounce | met |
+| Clamp current after a 20 ns step, stiff and limited (own row) | < 20 uA | 16.3 uA | slow_cold | step | met |
+| Detector settling, step to 4.5 V (own row) | < 30 ns | 64 to 81 ns | all | hold_settle | missed |
+| THD, 3.0 and 3.6 V | < -72 dBc | -75.2 dBc | slow_hot, 3.6 V | thd | met |
+| THD (stretch) | < -80 dBc | -75.2 dBc | slow_hot, 3.6 V | thd | missed |
+| Pad leakage at 125 C | < 50 nA | 23.3 nA | fast_hot | leakage | met |
+| Standby current, 3.3 V, 27 C | < 4 uA | 2.51 uA | tt | standby | met |
+| Model against transistors | < 10 % | | | model_check | not built |
 
 The clamp currents are the whole supply current, which bounds the clamp
-current from above. The step figure at the slow corners is mostly the
-hold block's own bias, still decaying one microsecond after the release,
-with the clamp gate near 0.04 V; slow_cold misses too on the extracted
-cells (25.6 uA). The detector settling has six recorded attempts, each of
-which lost another row. The planted steering fault, drawn in both the
-schematic and the layout, is caught by the pad leakage row.
+current from above. The 30 slow_cold samples of the zap give a rail peak
+of 4.60 to 4.74 V, mean 4.66 V and sigma 40 mV, 8.7 sigma under the
+5.0 V limit, and a pad peak of 5.61 to 5.67 V, sigma 17 mV. The step
+holds 9.0 to 12.9 uA over 30 samples at slow_hot (step testbench,
+outside the sign-off). The hold-phase peak misses its own 4.6 V row at
+slow_cold only (4.34 to 4.52 V at the other corners): the trip inputs
+cross near the hold level on the zap's release, and the release flag's
+delay of about 80 ns sets the rest. The note on the hold-phase overshoot
+records the cause and eight attempts, and the note on the holding slope
+the negative output resistance that the same change removed. The
+detector settling is slower than before the change and stays listed.
+After the peak the rail sags under its hold level while the discharge
+dies out, to 3.60 V at tt by 2.2 us and 3.75 V at slow_cold by 3 us:
+the trip inputs read below the trip, but at standby bias the
+proportional sink lowers the gate only slowly, and HOLD with its
+hysteresis falls near 2.1 us. No row limits it, and it is listed.
+The planted steering fault, drawn in both the schematic and the layout,
+is caught by the pad leakage row.
 
 The extracted THD rests on junction areas that the sign-off extraction
 gets wrong: its steering netlist gives the first NMOS finger the
@@ -93,9 +108,9 @@ the stretch row.
 Two runs outside CI, with the crossings (doc/crossings.rst), looked at
 cases that the sign-off corners do not cover. With the core alone and no
 pads, a rail fired and then held at 100 uA stayed collapsed near 0.6 to
-1.3 V until the 1 Mohm gate bleed was added; it now holds 3.93 V or more.
-A VSS bounce 5 us after power-up still draws 390 uA at ff and -40 C, and
-is listed.
+1.3 V until the 1 Mohm gate bleed was added. A VSS bounce 5 us after
+power-up drew 390 uA at ff and -40 C before the hold block's change, and
+now draws 3.4 uA (schematic, crossings configuration).
 
 The four leaf cells are drawn by layout/nicrail_layout.py, and each has a
 configuration of its own (signoff/nicrail_BLOCK.toml) that ends in SIGNOFF
@@ -109,16 +124,18 @@ shows the four cells, drawn by layout/snapshot.py from the built GDS.
 | nicrail_steer | 16589 um2 | PMOS and NMOS drop at 1.33 A, at most 3.7 V and 2.1 V | 3.69 V, 2.03 V |
 | nicrail_clamp | 17662 um2 | drop at 2.67 A, gate at drain, at most 4.2 V | 2.06 V |
 | nicrail_trigger | 5045 um2 | on-time for a step to 4.5 V into 40 pF, at least 60 ns | 78.4 ns |
-| nicrail_hold | 38096 um2 | trip level, 3.8 to 4.6 V | met (SIGNOFF PASS) |
+| nicrail_hold | 37805 um2 | trip level on a slow ramp, 3.8 to 4.6 V | 4.58 V |
 
-In the CI run the macro configuration took 19.7 min on 8 cores (1158 s
-for the rows and 26 s for the planted fault), and the whole of `.ci/run`
-21.7 min. On the extracted cells some testbench runs take longer than
-the 60 s that the plan budgets for one deck on one thread: thd up to
-270 s, bounce 177 s and stability 68 s, and zap_pairs 88 s against its 4
-minutes; signoff/pending lists this. The long testbenches give ngspice its
-largest time step apart from the print step, and the macro runs use the
-KLU solver; on the schematic, both moved no figure by more than 1.8%.
+In the run at revision 7b20db4 the macro configuration took 29.8 min on 8
+cores (1736 s for the rows and 51 s for the planted fault), at the 30 min
+aim. On the extracted cells some testbench runs take longer than the 60 s
+that the plan budgets for one deck on one thread: thd up to 358 s,
+holding 329 s, bounce 223 s, stability 209 s and hold_settle 117 s, and
+zap_pairs 126 s against its 4 minutes; signoff/pending lists this. The
+stability testbench reaches each operating point through a 10 us
+power-up, which Newton alone no longer finds with the gated output stage.
+The long testbenches give ngspice its largest time step apart from the
+print step, and the macro runs use the KLU solver.
 
 ## 2. Set-up
 
@@ -141,8 +158,10 @@ four modules like the macro, and the same zap runs on it from the top of
 the tree with `ngspice -b benches/zap_model.sp`. At the tt defaults that
 run of the model prints a rail peak of 4.21 V, a first rail peak of
 2.36 V and a pad peak of 5.51 V (model figures, defaults set by hand at
-tt). The model holds the rail at its hold level with no overshoot, so its
-rail peak sits 9% under the schematic's 4.61 V. model/fit.py simulates
+tt). The model holds the rail at its hold level with no overshoot. The
+schematic's tt rail peak was 4.61 V when the defaults were set and is
+4.20 V since the hold block's change (zap testbench, schematic, signoff
+sim at tt); the defaults were not set again. model/fit.py simulates
 the block circuits at one corner through signoff's header and netlist
 and fits the model's parameters; no bench runs it yet, and the model
 check is not built.
