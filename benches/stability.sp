@@ -32,7 +32,7 @@ Xcurrent    VC GDC GLC loop_core vac=0 iac=1
 * ---------------------------------------------------------------------------
 * Loop gain at each clamp current
 * ---------------------------------------------------------------------------
-* The operating point starts from ngspice's own guess. A rail outside 3.5
+* The operating point comes from a transient from zero. A rail outside 3.5
 * to 5.5 V is no hold state, and a loop gain with no falling 0 dB crossing
 * has no margin, so both print a margin of 0. The phase is taken modulo
 * 360 degrees, because the continuous phase can gain a whole turn below the
@@ -45,10 +45,12 @@ foreach current 1m 10m 100m 1
   reset
   destroy all
 
-  * Newton alone stalls on the gated source and sink of the hold block.
-  * The transient fallback then ramps the supplies and the forced current
-  * up over 10 us, a power-up like the hold bench's, and Newton finishes
-  * from there. reset clears the setting, so it is given at each current.
+  * Newton and its gmin and source stepping stall on the gated source and
+  * sink of the hold block, and ngspice's own transient fallback fails at
+  * its 100 ns step. The operating point is therefore taken from a 10 us
+  * transient from zero in 10 ns steps, with the sources at their DC
+  * values, as at power-up (ngspice notes on the transient operating
+  * point). reset clears the setting, so it is given at each current.
   optran 0 0 0 10n 10u 0
   op
   let rail_v = v(VV)

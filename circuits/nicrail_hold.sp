@@ -65,7 +65,7 @@ XRz    Z  VSS VSS rppd         w=1u  l=155u            $ 40 kohm, boost limit
 * Preamplifier
 * ---------------------------------------------------------------------------
 * The cross-coupled loads cancel four fifths of the diode conductance
-* for a gain near 7, short of a latch with mismatch.
+* for a gain near 11, short of a latch with mismatch.
 XMt1   S1 PB VDD VDD sg13_hv_pmos w=4u  l=2u           $ 1:1 tail
 XM1    D1 A  S1  VDD sg13_hv_pmos w=10u l=1u           $ small gate, little coupling from S1
 XM2    D2 B  S1  VDD sg13_hv_pmos w=10u l=1u           $ matched to M1
@@ -106,19 +106,19 @@ XMsw   S4 HOLDB VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2 $ sink off during the re
 * times the sink side, and falls only under half of it. The rise is well
 * short of balance, so HOLD is firmly high in a hold, and the hysteresis
 * keeps a short misreading at the end of a fast rail climb from raising
-* it at 3.6 V. Two long inverters square
-* it up before the UV stage, because a flag left halfway after a VSS bounce
-* would draw shoot-through in the UV stage. Below the trip UV is a logic
-* high at the rail itself, so Ms clears the gate at a collapsed rail of
-* 0.7 V with no lagging node. Mlim caps Ms near 0.18 mA, which sets the
-* rail slope through the Miller capacitance to 8 to 10 V/us.
+* it at 3.6 V. Two long inverters square it up before the UV stage,
+* because a flag left halfway after a VSS bounce would draw shoot-through
+* in the UV stage. Below the trip UV is a logic high at the rail itself,
+* so Ms clears the gate at a collapsed rail of 0.7 V with no lagging node.
+* Mlim caps Ms near 0.18 mA, which sets the rail slope through the Miller
+* capacitance to about 7 to 10 V/us.
 * At a collapsed rail the two inverters run at nanoamperes and keep the
 * charge that the step left on HOLDN and HOLDB. Rhn and Rhb pull both
 * nodes to their state below the trip with no bias, as Rhf does for HOLD,
 * and draw about 2 uA each only in a hold.
 XMhf   HOLD P3  VDD VDD sg13_hv_pmos w=16u l=2u        $ four times the source side
 XMhs   HOLD D4  VSS VSS sg13_hv_nmos w=2u  l=2u        $ half the sink side against the flag
-XMhs2  HOLD D4  HS2 VSS sg13_hv_nmos w=8u  l=2u        $ one more sink side while HOLD is low
+XMhs2  HOLD D4  HS2 VSS sg13_hv_nmos w=8u  l=2u        $ twice the sink side while HOLD is low
 XMhsw  HS2 HOLDN VSS VSS sg13_hv_nmos w=2u  l=0.5u      $ hysteresis switch
 XRhf   HOLD VSS VSS rhigh      w=0.5u l=1550u          $ 5 Mohm, flag low with no bias
 XMip   HOLDN HOLD  VDD VDD sg13_hv_pmos w=0.5u l=4u    $ long, little shoot-through

@@ -162,7 +162,7 @@ def test_thd_post_fails_on_garbled_file(tmp_path):
 
 
 def zap_record(rail_corners, step=1e-9):
-    """Gate, current and a piecewise-linear rail from (time, value) corners."""
+    """Time and a piecewise-linear rail from (time, value) corners, 1 ns a sample."""
     times, values = zip(*rail_corners)
     time = numpy.arange(0.0, times[-1] + step / 2, step)
     rail = numpy.interp(time, times, values)
@@ -221,7 +221,7 @@ def test_ring_of_a_rail_that_settles_from_below_is_zero():
 
 
 def test_ring_sign_follows_the_end_value():
-    # end above the dip gives a positive ring, never the dip below the end
+    # the ring counts up from the dip to the end value, and is zero when the end is the lowest
     time, rail = zap_record([(0, 2.0), (60e-9, 2.0), (200e-9, 4.6), (300e-9, 3.7), (2e-6, 4.25)])
     assert measure.hold_ring(time, rail) == pytest.approx(0.55, abs=1e-9)
     time, rail = zap_record([(0, 2.0), (60e-9, 2.0), (200e-9, 4.6), (300e-9, 4.4), (2e-6, 4.25)])

@@ -132,8 +132,9 @@ aim. On the extracted cells some testbench runs take longer than the 60 s
 that the plan budgets for one deck on one thread: thd up to 358 s,
 holding 329 s, bounce 223 s, stability 209 s and hold_settle 117 s, and
 zap_pairs 126 s against its 4 minutes; signoff/pending lists this. The
-stability testbench reaches each operating point through a 10 us
-power-up, which Newton alone no longer finds with the gated output stage.
+stability testbench takes each operating point from a 10 us transient
+from zero, because Newton no longer finds it with the gated output
+stage.
 The long testbenches give ngspice its largest time step apart from the
 print step, and the macro runs use the KLU solver.
 
@@ -172,7 +173,8 @@ block's shortest testbench at the crossings of the ranges (doc/crossings.rst).
 `make signoff` runs the macro sign-off on the drawn cells, and `make sim
 BENCH=hold CORNER=slow_hot` runs one testbench at one corner (add
 `--schematic` to a `signoff sim` command for the schematic). `make plots` runs the
-zap and THD testbenches again and redraws doc/zap_tt.png and doc/thd_tt.png
+zap and THD testbenches again on the extracted layout and redraws
+doc/zap_tt.png, doc/zap_slow_cold.png and doc/thd_tt.png
 from those runs.
 
 ## 3. Files
