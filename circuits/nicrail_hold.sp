@@ -10,12 +10,14 @@
 * R1. Each branch is fed from X through 2 Mohm, which forces nearly equal
 * currents, so below the trip B sits under A by up to VT ln 8 and the
 * detector reads low at any rail where the emitters conduct. The divider
-* ratio sets the trip at 3.44 bandgap voltages. Every part here returns to
+* ratio sets the trip at 3.36 bandgap voltages. Every part here returns to
 * VSS_SENSE, so the sense lines carry the divider current only.
-* The capacitors set the fast ratio to the loaded DC ratio at the trip,
-* 0.27 cold and 0.25 hot, so X follows the 9 V/us rise after a zap as it
-* does at DC. The branch load is PTAT and no capacitor ratio tracks it, so
-* the fast ratio sits at the cold end, where the branches also lag most.
+* The capacitors set the fast ratio near the loaded DC ratio at the trip,
+* 0.27 cold and 0.25 hot, so X follows the 9 V/us rise after a zap much as
+* it does at DC. The branch load is PTAT and no capacitor ratio tracks it,
+* so the fast ratio sits just above the cold end, where the branches also
+* lag most. A higher ratio reads the hot rail high enough to hold the
+* limited step's clamp on.
 XRtop  VDD_SENSE X  VSS_SENSE rhigh    w=1u   l=950u   $ 1.41 Mohm
 XRsh   X  VSS_SENSE VSS_SENSE rhigh    w=1u   l=425u   $ 0.63 Mohm, ratio 3.36 with the branch load
 XCtop  VDD_SENSE X             cap_cmim w=38.7u l=38.7u $ 2.2 pF, fast ratio 0.28
