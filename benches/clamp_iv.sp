@@ -11,6 +11,23 @@ Xon     DRAIN_ON 0 DRAIN_ON nicrail_clamp
 Ion     0 DRAIN_ON 0
 
 * ===========================================================================
+* Output curve, gate at 1.5 V, for the model fit
+* ===========================================================================
+* 1.5 V sits under the 1.8 V that the diode-connected clamp needs for
+* 2.67 A, so the curve stays inside the fitted current range.
+Xout    DRAIN_O 0 GATE_O nicrail_clamp
+Vgateo  GATE_O  0 1.5
+Vdraino DRAIN_O 0 0
+
+* ===========================================================================
+* Drain junction, drain under VSS, gate tied to drain, for the model fit
+* ===========================================================================
+Xjlow   DRAIN_JL 0 DRAIN_JL nicrail_clamp
+Vjlow   DRAIN_JL 0 0
+Xjhigh  DRAIN_JH 0 DRAIN_JH nicrail_clamp
+Ijhigh  DRAIN_JH 0 0
+
+* ===========================================================================
 * Off current, gate at 0
 * ===========================================================================
 Xoff    DRAIN_OFF 0 0 nicrail_clamp
@@ -33,6 +50,21 @@ set num_threads=1
 dc Ion 0 2.7 0.01
 meas dc clamp_v_1a33 find v(drain_on) at=1.33
 meas dc clamp_v_2a67 find v(drain_on) at=2.67
+wrdata clamp_diode.txt v(drain_on)
+
+* output curve
+dc Vdraino 0 4.5 0.02
+let current = -i(vdraino)
+wrdata clamp_out.txt current
+
+* drain junction
+dc Vjlow 0 -1.1 -0.005
+let current = i(vjlow)
+let drop = -v(drain_jl)
+wrdata clamp_junction_low.txt current drop
+dc Ijhigh 0 2.7 0.01
+let drop = -v(drain_jh)
+wrdata clamp_junction_high.txt drop
 
 * off current, settled well after the start
 tran 100n 12u

@@ -7,6 +7,7 @@
 .param vzap=2000 cdecap=100p
 .option reltol=1e-4 method=gear
 .include model/nicrail_model.sp
+.include model/defaults.inc
 .include benches/hbm.inc
 
 * macro with its loads

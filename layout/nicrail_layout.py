@@ -988,19 +988,25 @@ def draw_hold():
     # VSS_SENSE through the collector rings and not on VSS.
     reference = x + 1.0
     x = reference + 2.0
-    for name, w, l, count, ends in (
+    divider = (
         ("Rtop", 1.0, 950.0, 16, ("VDD_SENSE", "X")),
         ("Rsh",  1.0, 425.0, 6,  ("X", "VSS_SENSE")),
-    ):
+    )
+    branch = (0.5, 620.0, 10)
+    emitter = (0.5, 83.0, 2)
+    for name, w, l, count, ends in divider:
         x = resistor_bank(drawing, channel, "rhigh", x, base, w, segment(l, count), {name: ends}, [name] * count)
         x += HOLD_GROUP_GAP
-    x = resistor_bank(drawing, channel, "rhigh", x + 0.6, base, 0.5, segment(620.0, 10),
+    w, l, count = branch
+    x = resistor_bank(drawing, channel, "rhigh", x + 0.6, base, w, segment(l, count),
                       {"R2a": ("X", "A"), "R2b": ("X", "B")},
-                      [""] + ["R2a", "R2b", "R2b", "R2a"] * 5 + [""], tie="VSS_SENSE")
+                      [""] + ["R2a", "R2b", "R2b", "R2a"] * (count // 2) + [""], tie="VSS_SENSE")
     x += HOLD_GROUP_GAP + 0.6
-    x = resistor_bank(drawing, channel, "rhigh", x, base, 0.5, segment(83.0, 2), {"R1": ("B", "E")}, ["R1"] * 2)
+    w, l, count = emitter
+    x = resistor_bank(drawing, channel, "rhigh", x, base, w, segment(l, count), {"R1": ("B", "E")}, ["R1"] * count)
     x = pnp_array(drawing, channel, x + HOLD_GROUP_GAP, base)
-    height = max(segment(l, count) for l, count in ((950.0, 16), (425.0, 6), (620.0, 10), (83.0, 2)))
+    lengths = [(l, count) for _, _, l, count, _ in divider] + [branch[1:], emitter[1:]]
+    height = max(segment(l, count) for l, count in lengths)
     drawing.rect("DigiBnd", reference, base - 1.4, x + 1.0, base + height + 1.0)
 
     # -----------------------------------------------------------------------
