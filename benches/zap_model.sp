@@ -4,6 +4,7 @@
 * Same zapper, loads and readout as zap.sp, on nicrail_model. Run it from
 * the top of the tree after make model:
 *   ngspice -b benches/zap_model.sp
+* model/check.py runs it with the fitted parameters and its own osdi.
 .param vzap=2000 cdecap=100p
 .option reltol=1e-4 method=gear
 .include model/nicrail_model.sp
@@ -32,25 +33,22 @@ Rfloat1  PAD1 0  1g
 .control
 pre_osdi build/model/nicrail.osdi
 set num_threads=1
-tran 2n 2u uic
+tran 2n 3u uic
 
 let rail  = v(vdd) - v(vss)
 let pad   = v(pad0) - v(vss)
 let gate  = v(xfix.xdut.gate) - v(xfix.xdut.vss_clamp)
-meas tran rail_peak_v       max rail
-meas tran rail_first_peak_v max rail from=0    to=50n
-meas tran rail_hold_peak_v  max rail from=50n  to=2u
-meas tran pad_peak_v        max pad
-meas tran pad_hold_peak_v   max pad  from=50n  to=2u
-meas tran gate_peak_v       max gate
-meas tran zap_peak_a        max i(vmeter)
-echo "rail_peak_v = $&rail_peak_v"
-echo "pad_peak_v = $&pad_peak_v"
-echo "rail_first_peak_v = $&rail_first_peak_v"
-echo "rail_hold_peak_v = $&rail_hold_peak_v"
-echo "pad_hold_peak_v = $&pad_hold_peak_v"
-
-linearize rail pad gate i(vmeter)
-wrdata build/model/zap_model_wave.txt rail pad gate i(vmeter)
+meas tran rail_max       max rail
+meas tran rail_first_max max rail from=0    to=50n
+meas tran rail_hold_max  max rail from=50n
+meas tran pad_max        max pad
+meas tran pad_hold_max   max pad  from=50n
+meas tran gate_peak_v    max gate
+meas tran zap_peak_a     max i(vmeter)
+echo "rail_peak_v = $&rail_max"
+echo "pad_peak_v = $&pad_max"
+echo "rail_first_peak_v = $&rail_first_max"
+echo "rail_hold_peak_v = $&rail_hold_max"
+echo "pad_hold_peak_v = $&pad_hold_max"
 .endc
 .end

@@ -209,7 +209,9 @@ repair plan, with the fix in the circuits and the run that covers it.
        trigger runs in step through the limited supply, which settles at
        3.6 V at every temperature, and the hold block testbench is gone.
      - trigger_ontime at tt, fast_hot and slow_cold (outside CI) as in
-       DR5.
+       DR5. hold_line, a hold block testbench added later for the model
+       fit, drives the clamp as in the macro, and holds the gate with a
+       source only where it reads the block's output current.
    * - DR18
      - zap_no_refire read the gate against node 0.
      - low
@@ -240,8 +242,10 @@ repair plan, with the fix in the circuits and the run that covers it.
    * - DR22
      - A 10% agreement on the rail peak checks mostly the hold level.
      - medium
-     - The model check is to print first-phase rail and pad errors too.
-     - Not built yet, listed with the model.
+     - The model check prints the first-phase rail and pad errors too,
+       each held to 10% by an own row at every corner.
+     - model_check on the extracted cells: rail 0.2 to 6.4%, first
+       phase 3.5 to 5.8%, pad 4.3 to 5.9% (doc/model.rst).
    * - DR23
      - The clamp's Vgs at 100 mA is 0.74 V at fast_hot.
      - medium
@@ -298,8 +302,9 @@ the configuration and the block testbenches and do not change.
      - holding: as in DR12, every fixture fired.
      - None.
    * - DR22
-     - Not built yet, listed with the model.
-     -
+     - model_check: rail 0.2 to 6.4%, first phase 3.5 to 5.8%, pad 4.3
+       to 5.9%.
+     - None.
    * - DR23
      - step: the limited rail collapses to 0.79 to 0.98 V and is
        released as in DR13.

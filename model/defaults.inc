@@ -1,14 +1,39 @@
 * ---------------------------------------------------------------------------
-* defaults.inc    model parameters set by hand at tt
+* defaults.inc    model parameters at tt
 * ---------------------------------------------------------------------------
-.param steer_p_is    = 8.5e-17   steer_p_n     = 1.0      steer_p_ik    = 0.245
-.param steer_p_rs    = 1.95      steer_p_cj    = 1.06p
-.param steer_n_is    = 6.95e-16  steer_n_n     = 1.013    steer_n_ik    = 0.8
-.param steer_n_rs    = 0.776     steer_n_cj    = 5.83p
-.param clamp_k       = 3.55      clamp_vth     = 0.60     clamp_lambda  = 0.08
-.param clamp_nsub    = 1.4       clamp_cgs     = 26p      clamp_cgd     = 3.1p
-.param trigger_tau   = 105n      trigger_ftrip = 0.4      trigger_wtrip = 0.1
-.param trigger_idrv  = 12m       trigger_vdrv  = 0.25
-.param hold_vhold    = 4.21      hold_gm       = 2m       hold_isrc     = 100u
-.param hold_isnk     = 70u       hold_irel     = 180u     hold_cmiller  = 16p
-
+* Written by model/fit.py as model_params.inc in the model_check run at tt
+* on the extracted cells, and copied here for the model sweeps:
+*   signoff sim signoff/nicrail.toml model_check --corner tt
+.param steer_p_is     = 9.574243e-17
+.param steer_p_n      = 1.008432e+00
+.param steer_p_ik     = 6.472896e-01
+.param steer_p_rs     = 1.995592e+00
+.param steer_p_cj     = 9.104730e-13
+.param steer_n_is     = 2.415450e-15
+.param steer_n_n      = 1.035281e+00
+.param steer_n_ik     = 2.670000e+00
+.param steer_n_rs     = 7.867378e-01
+.param steer_n_cj     = 7.144930e-12
+.param clamp_k        = 3.501603e+00
+.param clamp_vth      = 5.836884e-01
+.param clamp_lambda   = 5.724777e-02
+.param clamp_cgs      = 1.226906e-11
+.param clamp_cgd      = 3.033350e-12
+.param clamp_d_is     = 6.618341e-16
+.param clamp_d_n      = 1.012977e+00
+.param clamp_d_ik     = 5.901709e-01
+.param clamp_d_rs     = 2.614555e-01
+.param trigger_tau    = 1.407430e-07
+.param trigger_ftrip  = 3.809608e-01
+.param trigger_kdrv   = 1.191071e-04
+.param trigger_vtdrv  = -1.279956e+00
+.param hold_vhold     = 4.148964e+00
+.param hold_gm        = 1.352470e-04
+.param hold_isrc      = 4.845773e-05
+.param hold_isnk      = 4.835730e-05
+.param hold_irel      = 2.485590e-04
+.param hold_cmiller   = 1.600410e-11
+.param hold_tflag     = 9.221707e-08
+.param clamp_nsub     = 1.400000e+00
+.param trigger_wtrip  = 1.000000e-01
+.param trigger_vdrv   = 2.500000e-01

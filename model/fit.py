@@ -1,11 +1,12 @@
 # ---------------------------------------------------------------------------
 # fit.py    behavioural model parameters from the block circuits
 # ---------------------------------------------------------------------------
-"""Simulate the block circuits at one corner and fit the model parameters.
+"""Model parameters from the block testbenches at one corner.
 
-Run as a signoff command bench. Every deck includes $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, runs once in $SIGNOFF_DIR, and the fitted values go to
-model_params.inc there as .param lines and to stdout as fit_NAME = value.
+Runs as part of the model_check command bench, or alone with the same
+environment. Each block testbench runs in a folder of its own under
+$SIGNOFF_DIR on $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the fitted values
+go to model_params.inc there as .param lines.
 """
 
 import math
@@ -24,7 +25,7 @@ BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
 KELVIN    = 273.15
 
-CELLS = ["nicrail_steer", "nicrail_clamp", "nicrail_trigger", "nicrail_hold", "nicrail_core", "nicrail"]
+LEAF_CELLS = ["nicrail_steer", "nicrail_clamp", "nicrail_trigger", "nicrail_hold"]
 
 
 # ---------------------------------------------------------------------------
@@ -184,88 +185,123 @@ def first_crossing(time, signal, level, after=0.0, rising=True):
     raise MeasureError(f"no crossing of {level:g} after {after:g} s")
 
 
-def hold_line(current_low, rail_low, current_high, rail_high):
-    """Hold level at zero clamp current and the slope of current against rail.
+def fit_transconductor(rail, output, flag, flag_up, share=0.3):
+    """Limits and slope of the hold output against a falling rail.
 
-    The slope may come out negative. The transistor hold line droops as the
-    gate-keyed boost raises the bias at a higher gate, so the sign is kept
-    as measured rather than refused.
+    Only the part of the sweep with the flag up counts. The slope is the
+    least-squares line of the points whose current lies within share of
+    the smaller limit, and must be positive: the output sources above the
+    trip and sinks below it.
     """
-    if current_high <= current_low:
-        raise MeasureError("the hold currents must rise")
-    if not (math.isfinite(rail_low) and math.isfinite(rail_high)):
-        raise MeasureError("a hold rail is not finite")
-    if abs(rail_high - rail_low) < 1e-6:
-        raise MeasureError("the rail does not move with the clamp current")
-    conductance = (current_high - current_low) / (rail_high - rail_low)
-    return rail_low - current_low / conductance, conductance
+    rail = numpy.asarray(rail, dtype=float)
+    output = numpy.asarray(output, dtype=float)
+    up = numpy.asarray(flag, dtype=float) >= flag_up
+    if not (numpy.all(numpy.isfinite(rail)) and numpy.all(numpy.isfinite(output))):
+        raise MeasureError("a hold output sample is not finite")
+    if numpy.count_nonzero(up) < 10:
+        raise MeasureError("the release flag is not up in the sweep")
+    rail, output = rail[up], output[up]
+    source, sink = float(numpy.max(output)), float(-numpy.min(output))
+    if source <= 0 or sink <= 0:
+        raise MeasureError("the hold output does not both source and sink")
+    near = numpy.abs(output) <= share * min(source, sink)
+    if numpy.count_nonzero(near) < 5:
+        raise MeasureError("fewer than 5 hold output points near the trip")
+    slope = numpy.polyfit(rail[near], output[near], 1)[0]
+    if slope <= 0:
+        raise MeasureError("the hold output does not rise with the rail")
+    return source, sink, float(slope)
 
 
 # ---------------------------------------------------------------------------
-# Decks
+# Testbench runs
 # ---------------------------------------------------------------------------
 
-def subcircuits(path):
-    """Subcircuit bodies of a netlist by lower-case name."""
-    found = {}
-    name, lines = None, []
-    with open(path) as handle:
+LEAF_INCLUDE = re.compile(r"^\s*\.include\s+\S*circuits/(\w+)\.sp\s*$", re.IGNORECASE)
+
+
+def netlist_cells(netlist):
+    """Subcircuit names that a netlist defines, in lower case."""
+    names = set()
+    with open(netlist) as handle:
         for line in handle:
             words = line.split()
-            if words and words[0].lower() == ".subckt":
-                name, lines = words[1].lower(), [line]
-            elif name is not None:
-                lines.append(line)
-                if words and words[0].lower() == ".ends":
-                    found[name] = "".join(lines)
-                    name = None
-    return found
+            if len(words) > 1 and words[0].lower() == ".subckt":
+                names.add(words[1].lower())
+    return names
 
 
-def missing_cells(netlist):
-    """Cells the decks need that the signoff netlist does not hold.
+def bench_body(path, cells):
+    """A testbench deck without its title and its includes of leaf cells.
 
-    A command bench gets the cells of its own entry only, so the rest are
-    taken from the schematics and named on stderr.
+    The leaf cells come from the sign-off netlist, so a schematic copy of
+    one would replace the extracted cell. Every other include stays, and
+    ngspice finds it on the source path that signoff sets.
     """
-    have = subcircuits(netlist)
-    text = []
-    for cell in CELLS:
-        if cell in have:
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines(keepends=True)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    body = []
+    for line in lines[1:]:
+        match = LEAF_INCLUDE.match(line)
+        if match and match.group(1).lower() in LEAF_CELLS:
+            if match.group(1).lower() not in cells:
+                raise MeasureError(f"{match.group(1)} is not in the sign-off netlist")
             continue
-        source = "nicrail.sp" if cell in ("nicrail", "nicrail_core") else f"{cell}.sp"
-        schematic = subcircuits(os.path.join(ROOT, "circuits", source))
-        if cell not in schematic:
-            raise MeasureError(f"{cell} is in neither the netlist nor circuits/{source}")
-        print(f"note: {cell} from circuits/{source}", file=sys.stderr)
-        text.append(schematic[cell])
-    return "".join(text)
+        body.append(line)
+    return "".join(body)
+
+
+def printed_figures(text):
+    """Every 'name = number' line of an ngspice log, last value of each name."""
+    figures = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", text, re.MULTILINE):
+        figures[name] = value
+    return figures
 
 
 class Runner:
+    """Runs block testbenches, one folder each, and fails on any ngspice error."""
+
     def __init__(self, folder, header, netlist):
         self.folder = folder
         self.header = header
         self.netlist = netlist
-        self.extra = missing_cells(netlist)
+        self.cells = netlist_cells(netlist)
 
-    def run(self, name, body, control):
-        """Write and run one deck, and fail on any ngspice error."""
-        deck = os.path.join(self.folder, f"fit_{name}.sp")
-        log = os.path.join(self.folder, f"fit_{name}.log")
+    def bench(self, name, deck=None, replace=()):
+        path = os.path.join(ROOT, "benches", f"{name}.sp") if deck is None else deck
+        body = bench_body(path, self.cells)
+        for old, new in replace:
+            if old not in body:
+                raise MeasureError(f"{name}: '{old}' is not in {path}")
+            body = body.replace(old, new)
+        folder = os.path.join(self.folder, name)
+        os.makedirs(folder, exist_ok=True)
+        deck = os.path.join(folder, f"{name}.sp")
         with open(deck, "w") as handle:
-            handle.write(f"* fit_{name}\n.include {self.header}\n.include {self.netlist}\n")
-            handle.write(self.extra)
+            handle.write(f"* {name} for the model fit\n.include {self.header}\n.include {self.netlist}\n")
             handle.write(body)
-            handle.write("\n.control\nset num_threads=1\n" + control + "\n.endc\n.end\n")
+        log = os.path.join(folder, f"{name}.log")
         with open(log, "w") as output:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder,
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder,
                                     stdout=output, stderr=subprocess.STDOUT)
         with open(log) as handle:
             text = handle.read()
         if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-            raise MeasureError(f"fit_{name}: ngspice failed, see {log}")
-        return text
+            raise MeasureError(f"{name}: ngspice failed, see {log}")
+        return Run(folder, text)
+
+
+class Run:
+    def __init__(self, folder, text):
+        self.folder = folder
+        self.text = text
+
+    def value(self, name):
+        return printed(self.text, name)
 
     def wave(self, name, columns):
         return read_wrdata(os.path.join(self.folder, name), columns)
@@ -284,67 +320,44 @@ def printed(text, name):
     return value
 
 
-def capacitance_control(**sources):
-    """Control lines of one AC run at 1 MHz, printing C = |Im(I)| / omega per source."""
-    lines = ["ac lin 1 1meg 1meg", "let omega = 2 * pi * 1e6"]
-    for name, source in sources.items():
-        lines += [f"let {name} = abs(imag(i({source}))) / omega", f'echo "{name} = $&{name}"']
-    return "\n".join(lines) + "\n"
+def temperature_tag(temp_c):
+    """Tag of the steer_vf forward sweep at this temperature."""
+    tags = {-40: "m40", 27: "27", 125: "125"}
+    rounded = round(temp_c)
+    if abs(temp_c - rounded) > 1e-6 or rounded not in tags:
+        raise MeasureError(f"steer_vf has no forward sweep at {temp_c:g} C")
+    return tags[rounded]
 
 
 # ---------------------------------------------------------------------------
-# Steering
+# Steering, from steer_vf
 # ---------------------------------------------------------------------------
 
-STEER_DECK = """
-Xlow    PAD_L 0 0 nicrail_steer
-Vlow    PAD_L 0 0
-Xhigh   PAD_H 0 0 nicrail_steer
-Ihigh   0 PAD_H 0
-Xcap    PAD_C VDD_C VSS_C nicrail_steer
-Vpad    PAD_C 0 {vdd/2} ac 1
-Vvdd    VDD_C 0 {vdd}
-Vvss    VSS_C 0 0
-"""
-
-STEER_CONTROL = """
-dc Vlow 0 1.1 0.005
-let current = -i(vlow)
-wrdata steer_low_p.txt current
-dc Vlow 0 -1.1 -0.005
-let current = i(vlow)
-let drop = -v(pad_l)
-wrdata steer_low_n.txt current drop
-dc Ihigh 0 2.7 0.01
-wrdata steer_high_p.txt v(pad_h)
-dc Ihigh 0 -2.7 -0.01
-let drop = -v(pad_h)
-wrdata steer_high_n.txt drop
-""" + capacitance_control(p_cj="vvdd", n_cj="vvss")
-
-
-def fit_steering(runner, vt):
-    text = runner.run("steer", STEER_DECK, STEER_CONTROL)
+def fit_steering(runner, temp_c):
+    run = runner.bench("steer_vf")
+    vt = thermal_voltage(temp_c)
+    tag = temperature_tag(temp_c)
     params = {}
 
     # pad to VDD
-    voltage, (current,) = runner.wave("steer_low_p.txt", 1)
-    sweep, (pad,) = runner.wave("steer_high_p.txt", 1)
+    voltage, (current,) = run.wave("steer_low_p.txt", 1)
+    sweep, (pad,) = run.wave(f"steer_high_p_{tag}.txt", 1)
     params.update(junction_params("p", voltage, current, sweep, pad, vt))
 
     # VSS to pad
-    _, (current, drop) = runner.wave("steer_low_n.txt", 2)
-    sweep, (pad,) = runner.wave("steer_high_n.txt", 1)
+    _, (current, drop) = run.wave("steer_low_n.txt", 2)
+    sweep, (pad,) = run.wave(f"steer_high_n_{tag}.txt", 1)
     params.update(junction_params("n", drop, current, -sweep, pad, vt))
 
     # junction capacitance at mid supply
-    params["p_cj"] = printed(text, "p_cj")
-    params["n_cj"] = printed(text, "n_cj")
+    params["p_cj"] = run.value("pmos_cap_pf") * 1e-12
+    params["n_cj"] = run.value("nmos_cap_pf") * 1e-12
     return params
 
 
-def junction_params(prefix, low_voltage, low_current, high_current, high_voltage, vt):
-    saturation, ideality = fit_exponential(low_voltage, low_current, vt)
+def junction_params(prefix, low_voltage, low_current, high_current, high_voltage, vt,
+                    window=(10e-9, 10e-6)):
+    saturation, ideality = fit_exponential(low_voltage, low_current, vt, *window)
     low_current = numpy.asarray(low_current)
     high_current = numpy.asarray(high_current)
     lower = low_current < 10e-3
@@ -357,144 +370,124 @@ def junction_params(prefix, low_voltage, low_current, high_current, high_voltage
 
 
 # ---------------------------------------------------------------------------
-# Clamp
+# Clamp, from clamp_iv
 # ---------------------------------------------------------------------------
 
-# The second curve holds the gate at 1.5 V, under the 1.8 V that the
-# diode-connected clamp needs for 2.67 A, so the current stays inside the
-# fitted range. The slope is read from 1.8 to 3.0 V only, because above
-# about 3.3 V the kit's impact ionisation lifts the current steeply, which
-# a square law cannot follow.
-CLAMP_GATE       = 1.5
+# The output slope is read from 1.8 to 3.0 V only, because above about
+# 3.3 V the kit's impact ionisation lifts the current steeply, which a
+# square law cannot follow.
 CLAMP_SATURATED  = 1.8
 CLAMP_IONISATION = 3.0
 
-CLAMP_DECK = f"""
-Xdiode  DRAIN_D 0 DRAIN_D nicrail_clamp
-Idiode  0 DRAIN_D 0
-Xout    DRAIN_O 0 GATE_O nicrail_clamp
-Vgate   GATE_O  0 {CLAMP_GATE}
-Vdrain  DRAIN_O 0 0
-Xcap    DRAIN_C 0 GATE_C nicrail_clamp
-Vgatec  GATE_C  0 0 ac 1
-Vdrainc DRAIN_C 0 {{vdd}}
-"""
 
-CLAMP_CONTROL = """
-dc Idiode 0 2.7 0.01
-wrdata clamp_diode.txt v(drain_d)
-dc Vdrain 0 4.5 0.02
-let current = -i(vdrain)
-wrdata clamp_out.txt current
-""" + capacitance_control(gate_cap="vgatec", drain_cap="vdrainc")
-
-
-def fit_clamp(runner):
-    text = runner.run("clamp", CLAMP_DECK, CLAMP_CONTROL)
-    current, (voltage,) = runner.wave("clamp_diode.txt", 1)
-    drain, (output,) = runner.wave("clamp_out.txt", 1)
+def fit_clamp(runner, temp_c):
+    run = runner.bench("clamp_iv")
+    current, (voltage,) = run.wave("clamp_diode.txt", 1)
+    drain, (output,) = run.wave("clamp_out.txt", 1)
     modulation = fit_lambda(drain, output, CLAMP_SATURATED, CLAMP_IONISATION)
     k, vth = fit_square_law(voltage, current, modulation)
 
-    # gate capacitance at 1 MHz, gate at 0 and drain at the supply
+    # drain junction to the substrate
+    # Its diode law is read from 10 uA to 1 mA, because under 10 uA the
+    # large junction shows an ideality near 2.
+    _, (low_current, low_drop) = run.wave("clamp_junction_low.txt", 2)
+    sweep, (high_drop,) = run.wave("clamp_junction_high.txt", 1)
+    junction = junction_params("d", low_drop, low_current, sweep, high_drop, thermal_voltage(temp_c),
+                               window=(10e-6, 1e-3))
+
+    # gate at 0, drain at the supply
     # The gate-to-bulk part sits on VSS with the source, so it goes to cgs.
-    gate_cap = printed(text, "gate_cap")
-    drain_cap = printed(text, "drain_cap")
-    return {"k": k, "vth": vth, "lambda": modulation,
-            "cgs": gate_cap - drain_cap, "cgd": drain_cap}
+    gate_cap = run.value("gate_cap_pf") * 1e-12
+    drain_cap = run.value("gate_drain_cap_pf") * 1e-12
+    if drain_cap >= gate_cap:
+        raise MeasureError("the gate-drain capacitance is not under the gate capacitance")
+    return dict(junction, k=k, vth=vth, cgs=gate_cap - drain_cap, cgd=drain_cap,
+                **{"lambda": modulation})
 
 
 # ---------------------------------------------------------------------------
-# Trigger
+# Trigger, from trigger_ontime
 # ---------------------------------------------------------------------------
 
-TRIGGER_DECK = """
-Vstep   STEP_SRC 0 pwl(0 0 1n 4.5)
-Rstep   STEP_SRC VDD_STEP 1
-Xstep   VDD_STEP 0 GATE_STEP GATE_STEP nicrail_core
-"""
-
-TRIGGER_CONTROL = """
-tran 0.1n 300n 0 0.2n uic
-wrdata trigger_step.txt v(vdd_step) v(xstep.xtrigger.detect) v(xstep.xtrigger.stage2)
-"""
+GATE_LOW  = 0.1
+GATE_HIGH = 0.8
 
 
-def fit_trigger(runner):
-    runner.run("trigger", TRIGGER_DECK, TRIGGER_CONTROL)
-    time, (rail, detector, stage2) = runner.wave("trigger_step.txt", 3)
+def fit_driver(time, rail, gate, total_cap, coupling_cap):
+    """Square law of the pull-up from the gate's climb on a rising rail.
+
+    The driver current is the gate charge rate less what the rail couples
+    in through the gate-drain and Miller capacitances. The root of that
+    current is fitted against the rail while the gate climbs from
+    GATE_LOW to GATE_HIGH, for kdrv and vtdrv of kdrv (rail - vtdrv)^2.
+    Samples under 5% of the largest current are left out, because the
+    coupled part can lift the gate before the driver conducts.
+    """
+    time = numpy.asarray(time, dtype=float)
+    rail = numpy.asarray(rail, dtype=float)
+    gate = numpy.asarray(gate, dtype=float)
+    start = first_crossing(time, gate, GATE_LOW)
+    stop = first_crossing(time, gate, GATE_HIGH, after=start)
+    current = total_cap * numpy.gradient(gate, time) - coupling_cap * numpy.gradient(rail, time)
+    climb = (time >= start) & (time <= stop)
+    if not numpy.any(climb) or numpy.max(current[climb]) <= 0:
+        raise MeasureError("no driver current while the gate climbs")
+    window = climb & (current > 0.05 * numpy.max(current[climb]))
+    if numpy.count_nonzero(window) < 10:
+        raise MeasureError("fewer than 10 driver samples while the gate climbs")
+    slope, intercept = numpy.polyfit(rail[window], numpy.sqrt(current[window]), 1)
+    if slope <= 0:
+        raise MeasureError("the driver current does not rise with the rail")
+    return slope ** 2, -intercept / slope
+
+
+def fit_trigger(runner, total_cap, coupling_cap):
+    run = runner.bench("trigger_ontime")
+    time, (rail, detector, stage2, _) = run.wave("trigger_step.txt", 4)
 
     # release where the predriver crosses half the rail
     release = first_crossing(time, stage2 - rail / 2, 0.0, after=2e-9)
     tau = fit_rc(time, rail, detector, 5e-9, 0.8 * release)
     at_release = numpy.interp(release, time, (rail - detector) / numpy.maximum(rail, 1e-3))
-    return {"tau": tau, "ftrip": float(at_release)}
+
+    # pull-up on the zap-like rise
+    time, (rail, gate) = run.wave("trigger_rise.txt", 2)
+    kdrv, vtdrv = fit_driver(time, rail, gate, total_cap, coupling_cap)
+    return {"tau": tau, "ftrip": float(at_release), "kdrv": kdrv, "vtdrv": vtdrv}
 
 
 # ---------------------------------------------------------------------------
-# Hold
+# Hold, from hold_line and hold_settle
 # ---------------------------------------------------------------------------
 
-HOLD_LOW  = 1e-3
-HOLD_HIGH = 10e-3
-
-HOLD_DECK = f"""
-.include {ROOT}/benches/supply.inc
-.subckt fit_fixture PAD0 PAD1 VDD VSS
-Xdut    PAD0 PAD1 VDD VSS nicrail
-Cdecap  VDD VSS 100p
-Xload0  PAD0 VSS cap_cmim w=36.5u l=36.5u
-Xload1  PAD1 VSS cap_cmim w=36.5u l=36.5u
-.ends fit_fixture
-
-Ilow    0 VDD_L pwl(0 1u 2u {HOLD_LOW})
-Xlow    PADL0 PADL1 VDD_L 0 fit_fixture
-Xpadsl  PADL0 PADL1 0 quiet_pads
-Ihigh   0 VDD_H pwl(0 1u 2u {HOLD_HIGH})
-Xhigh   PADH0 PADH1 VDD_H 0 fit_fixture
-Xpadsh  PADH0 PADH1 0 quiet_pads
-
-* limits of the hold block alone, its gate held by a source
-Vsrc    VDD_S 0 pwl(0 0 2u 4.6)
-Xsrc    VDD_S 0 VDD_S 0 GATE_S nicrail_hold
-Vgsrc   GATE_S 0 0.6
-Vsnk    VDD_K 0 pwl(0 0 2u 3.6)
-Xsnk    VDD_K 0 VDD_K 0 GATE_K nicrail_hold
-Vgsnk   GATE_K 0 1.5
-Vrel    VDD_R 0 pwl(0 0 2u 1.2)
-Xrel    VDD_R 0 VDD_R 0 GATE_R nicrail_hold
-Vgrel   GATE_R 0 1.0
-
-* Miller capacitance, unbiased
-Vmil    VDD_M 0 0
-Xmil    VDD_M 0 VDD_M 0 GATE_M nicrail_hold
-Vgmil   GATE_M 0 0 ac 1
-"""
-
-HOLD_CONTROL = """
-tran 20n 40u 0 200n uic
-meas tran rail_low avg v(vdd_l) from=35u to=40u
-meas tran rail_high avg v(vdd_h) from=35u to=40u
-meas tran gate_source avg i(vgsrc) from=35u to=40u
-meas tran gate_sink avg i(vgsnk) from=35u to=40u
-meas tran gate_release avg i(vgrel) from=35u to=40u
-let isrc = gate_source
-let isnk = gate_release - gate_sink
-let irel = -gate_release
-echo "rail_low = $&rail_low"
-echo "rail_high = $&rail_high"
-echo "isrc = $&isrc"
-echo "isnk = $&isnk"
-echo "irel = $&irel"
-""" + capacitance_control(cmiller="vmil")
+# The flag must be up while the output limits are read, and down while
+# the release sink is.
+FLAG_UP   = 2.0
+FLAG_DOWN = 0.5
+SWEEP     = (8e-6, 38e-6)
 
 
 def fit_hold(runner):
-    text = runner.run("hold", HOLD_DECK, HOLD_CONTROL)
-    vhold, gm = hold_line(HOLD_LOW, printed(text, "rail_low"), HOLD_HIGH, printed(text, "rail_high"))
-    params = {"vhold": vhold, "gm": gm}
-    for name in ("isrc", "isnk", "irel", "cmiller"):
-        params[name] = printed(text, name)
+    run = runner.bench("hold_line")
+    time, (rail, output, flag) = run.wave("hold_output.txt", 3)
+    sweep = (time >= SWEEP[0]) & (time <= SWEEP[1])
+    isrc, isnk, gm = fit_transconductor(rail[sweep], output[sweep], flag[sweep], FLAG_UP)
+
+    # The loop holds the rail where its output is zero at any clamp
+    # current, so the level is the rail at 1 mA.
+    params = {"vhold": run.value("rail_1ma_v"), "gm": gm, "isrc": isrc, "isnk": isnk,
+              "irel": run.value("release_limit_ua") * 1e-6,
+              "cmiller": run.value("miller_cap_pf") * 1e-12}
+    if run.value("release_flag_v") > FLAG_DOWN:
+        raise MeasureError("the release flag is up while the release sink is read")
+    if params["irel"] <= 0 or params["cmiller"] <= 0:
+        raise MeasureError("the release sink or the Miller capacitance is not positive")
+
+    # A first-order flag crosses half way after ln 2 of its time constant.
+    settle = runner.bench("hold_settle").value("detector_settle_ns") * 1e-9
+    if settle <= 0:
+        raise MeasureError("the release flag rises before the rail step")
+    params["tflag"] = settle / math.log(2.0)
     return params
 
 
@@ -502,45 +495,75 @@ def fit_hold(runner):
 # Main
 # ---------------------------------------------------------------------------
 
-ORDER = ["p_is", "p_n", "p_ik", "p_rs", "p_cj", "n_is", "n_n", "n_ik", "n_rs", "n_cj",
-         "k", "vth", "lambda", "cgs", "cgd", "tau", "ftrip",
-         "vhold", "gm", "isrc", "isnk", "irel", "cmiller"]
+# model parameter names as nicrail_model.sp takes them
+NAMES = {
+    "p_is": "steer_p_is", "p_n": "steer_p_n", "p_ik": "steer_p_ik", "p_rs": "steer_p_rs",
+    "p_cj": "steer_p_cj", "n_is": "steer_n_is", "n_n": "steer_n_n", "n_ik": "steer_n_ik",
+    "n_rs": "steer_n_rs", "n_cj": "steer_n_cj",
+    "k": "clamp_k", "vth": "clamp_vth", "lambda": "clamp_lambda", "cgs": "clamp_cgs",
+    "cgd": "clamp_cgd", "d_is": "clamp_d_is", "d_n": "clamp_d_n", "d_ik": "clamp_d_ik",
+    "d_rs": "clamp_d_rs",
+    "tau": "trigger_tau", "ftrip": "trigger_ftrip", "kdrv": "trigger_kdrv",
+    "vtdrv": "trigger_vtdrv",
+    "vhold": "hold_vhold", "gm": "hold_gm", "isrc": "hold_isrc", "isnk": "hold_isnk",
+    "irel": "hold_irel", "cmiller": "hold_cmiller", "tflag": "hold_tflag",
+}
+
+# Shape parameters that no testbench sets: the clamp's weak-inversion
+# slope, the trigger's trip width and the driver's triode drop.
+HAND_SET = {"clamp_nsub": 1.4, "trigger_wtrip": 0.1, "trigger_vdrv": 0.25}
+
+
+def fit_all(runner, temp_c):
+    params = {}
+    params.update(fit_steering(runner, temp_c))
+    params.update(fit_clamp(runner, temp_c))
+    params.update(fit_hold(runner))
+    coupling = params["cgd"] + params["cmiller"]
+    params.update(fit_trigger(runner, params["cgs"] + coupling, coupling))
+    for name in NAMES:
+        if name not in params:
+            raise MeasureError(f"{name} was not fitted")
+        if not math.isfinite(params[name]):
+            raise MeasureError(f"{name} is not finite")
+    return params
 
 
 def write_params(path, params, corner):
     with open(path, "w") as handle:
-        handle.write(f"* model parameters fitted at {corner}\n")
-        for name in ORDER:
-            handle.write(f".param {name:<8} = {params[name]:.6e}\n")
+        handle.write(f"* model parameters fitted at {corner} by model/fit.py\n")
+        for name, card in NAMES.items():
+            handle.write(f".param {card:<14} = {params[name]:.6e}\n")
+        for card, value in HAND_SET.items():
+            handle.write(f".param {card:<14} = {value:.6e}\n")
+
+
+def environment():
+    """Run folder, header, netlist, temperature and corner from signoff."""
+    try:
+        return (os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]),
+                os.environ.get("SIGNOFF_CORNER", ""))
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"bad signoff environment: {error}") from None
+
+
+def fit_corner():
+    """Fit at the signoff corner, write model_params.inc and return its path and values."""
+    folder, header, netlist, temp_c, corner = environment()
+    params = fit_all(Runner(folder, header, netlist), temp_c)
+    path = os.path.join(folder, "model_params.inc")
+    write_params(path, params, corner)
+    return path, params
 
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-        corner = os.environ.get("SIGNOFF_CORNER", "")
-    except (KeyError, ValueError) as error:
-        print(f"fit: bad signoff environment: {error}", file=sys.stderr)
-        return 1
-
-    try:
-        runner = Runner(folder, header, netlist)
-        params = {}
-        params.update(fit_steering(runner, thermal_voltage(temp)))
-        params.update(fit_clamp(runner))
-        params.update(fit_trigger(runner))
-        params.update(fit_hold(runner))
-        for name in ORDER:
-            if not math.isfinite(params[name]):
-                raise MeasureError(f"{name} is not finite")
+        _, params = fit_corner()
     except MeasureError as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1
-
-    write_params(os.path.join(folder, "model_params.inc"), params, corner)
-    for name in ORDER:
+    for name, card in NAMES.items():
         print(f"fit_{name} = {params[name]:.6g}")
     return 0
 

@@ -83,7 +83,7 @@ module nicrail_clamp_model (D, G, S);
     parameter real k       = 3.55     from (0:inf) ;  // A/V2, clamp_iv
     parameter real vth     = 0.60                  ;  // V, clamp_iv
     parameter real lambda  = 0.08     from [0:inf) ;  // 1/V, clamp_iv
-    parameter real nsub    = 1.4      from (0:inf) ;  // 1, weak inversion slope, clamp_iv
+    parameter real nsub    = 1.4      from (0:inf) ;  // 1, weak inversion slope, set by hand
     parameter real cgs     = 26e-12   from [0:inf) ;  // F, clamp_iv at a 1.2 V gate
     parameter real cgd     = 3.1e-12  from [0:inf) ;  // F, clamp_iv at a 0 V gate
 
@@ -125,14 +125,11 @@ endmodule
 // Edge trigger
 // ===========================================================================
 // The detector node follows the rail with the time constant tau. The
-// driver sources up to idrv into GATE while the rail minus the detector
-// exceeds ftrip of the rail. Its current falls to zero as GATE reaches
-// VDD over vdrv, as the triode drop of the pull-up does.
-// The pull-up is weak while the rail is low, so idrv sits well under its
-// full-rail current and sets the early rail peak of a zap. With no
-// hysteresis the trip also acts on the detector lag of a climbing rail, so
-// tau lies between the designed 95 ns and the value that would give the
-// full on-time, which would turn the driver back on during the climb.
+// driver sources kdrv (rail - vtdrv)^2 into GATE while the rail minus the
+// detector exceeds ftrip of the rail, the square law of the pull-up with
+// its gate at VSS. Its current falls to zero as GATE reaches VDD over
+// vdrv, as the triode drop of the pull-up does. A low rail early in a zap
+// gives a weak pull-up, which sets the first rail peak.
 module nicrail_trigger_model (VDD, VSS, GATE);
     inout VDD, VSS, GATE;
     electrical VDD, VSS, GATE;
@@ -140,11 +137,12 @@ module nicrail_trigger_model (VDD, VSS, GATE);
 
     parameter real tau     = 105e-9   from (0:inf) ;  // s, trigger_ontime
     parameter real ftrip   = 0.4      from (0:1)   ;  // 1, trigger_ontime
-    parameter real wtrip   = 0.1      from (0:inf) ;  // V, trigger_ontime
-    parameter real idrv    = 12e-3    from [0:inf) ;  // A, trigger_ontime gate rise
-    parameter real vdrv    = 0.25     from (0:inf) ;  // V, trigger_ontime
+    parameter real wtrip   = 0.1      from (0:inf) ;  // V, set by hand
+    parameter real kdrv    = 5e-3     from [0:inf) ;  // A/V2, trigger_ontime zap-like rise
+    parameter real vtdrv   = 0.8                   ;  // V, trigger_ontime zap-like rise
+    parameter real vdrv    = 0.25     from (0:inf) ;  // V, set by hand
 
-    real rail, lag, drive;
+    real rail, lag, drive, overdrive;
 
     analog begin
         rail = V(VDD, VSS);
@@ -154,9 +152,10 @@ module nicrail_trigger_model (VDD, VSS, GATE);
         I(detect, VSS) <+ ddt(tau * V(detect, VSS));
 
         // pull-up driver
-        lag   = rail - V(detect, VSS);
-        drive = 0.5 * (1.0 + tanh((lag - ftrip * rail) / wtrip));
-        I(VDD, GATE) <+ idrv * drive * tanh(V(VDD, GATE) / vdrv);
+        lag       = rail - V(detect, VSS);
+        drive     = 0.5 * (1.0 + tanh((lag - ftrip * rail) / wtrip));
+        overdrive = max(rail - vtdrv, 0.0);
+        I(VDD, GATE) <+ kdrv * overdrive * overdrive * drive * tanh(V(VDD, GATE) / vdrv);
     end
 endmodule
 
@@ -165,24 +164,28 @@ endmodule
 // ===========================================================================
 // Class AB output. The proportional current gm (rail - vhold) is limited
 // to isrc when sourcing and to isnk when sinking, and the source part is
-// drawn from VDD while the sink part returns to VSS. The release sink irel
-// turns off within the sink band isnk/gm below vhold.
+// drawn from VDD while the sink part returns to VSS. A release flag, up
+// within the sink band isnk/gm below vhold, switches between this output
+// and the release sink irel. The flag follows its target with the time
+// constant tflag, which stands for the detector and flag delay.
 module nicrail_hold_model (VDD, VSS, GATE);
     inout VDD, VSS, GATE;
     electrical VDD, VSS, GATE;
+    electrical flag;
 
-    parameter real vhold   = 4.21     from (0:inf) ;  // V, hold
-    parameter real gm      = 2e-3     from (0:inf) ;  // A/V, hold
-    parameter real isrc    = 100e-6   from (0:inf) ;  // A, hold
-    parameter real isnk    = 70e-6    from (0:inf) ;  // A, hold
-    parameter real irel    = 180e-6   from [0:inf) ;  // A, hold
-    parameter real cmiller = 16e-12   from [0:inf) ;  // F, hold
+    parameter real vhold   = 4.21     from (0:inf) ;  // V, hold_line
+    parameter real gm      = 2e-3     from (0:inf) ;  // A/V, hold_line
+    parameter real isrc    = 100e-6   from (0:inf) ;  // A, hold_line
+    parameter real isnk    = 70e-6    from (0:inf) ;  // A, hold_line
+    parameter real irel    = 180e-6   from [0:inf) ;  // A, hold_line
+    parameter real cmiller = 16e-12   from [0:inf) ;  // F, hold_line
+    parameter real tflag   = 100e-9   from (0:inf) ;  // s, hold_settle
 
     // Crossover current of the output pair. It keeps the split between the
     // source and sink sides smooth through zero.
     localparam real icross = 1e-6;
 
-    real error, ihold, isource, band, releasing;
+    real error, ihold, isource, band, target, up;
 
     analog begin
         error = V(VDD, VSS) - vhold;
@@ -192,15 +195,19 @@ module nicrail_hold_model (VDD, VSS, GATE);
             ihold = isrc * tanh(gm * error / isrc);
         else
             ihold = isnk * tanh(gm * error / isnk);
-
         isource = 0.5 * (ihold + sqrt(ihold * ihold + icross * icross));
-        I(VDD, GATE) <+ isource;
-        I(GATE, VSS) <+ isource - ihold;
 
-        // release sink
-        band      = isnk / gm;
-        releasing = 0.5 * (1.0 - tanh((error + 2.0 * band) / band));
-        I(GATE, VSS) <+ irel * releasing;
+        // release flag, scaled to one siemens
+        band   = isnk / gm;
+        target = 0.5 * (1.0 + tanh((error + 2.0 * band) / band));
+        I(flag, VSS) <+ V(flag, VSS) - target;
+        I(flag, VSS) <+ ddt(tflag * V(flag, VSS));
+        up = min(max(V(flag, VSS), 0.0), 1.0);
+
+        // output while the flag is up, release sink while it is down
+        I(VDD, GATE) <+ up * isource;
+        I(GATE, VSS) <+ up * (isource - ihold);
+        I(GATE, VSS) <+ (1.0 - up) * irel;
 
         // Miller capacitance
         I(VDD, GATE) <+ ddt(cmiller * V(VDD, GATE));

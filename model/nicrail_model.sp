@@ -16,13 +16,19 @@
 + k={clamp_k} vth={clamp_vth} lambda={clamp_lambda} nsub={clamp_nsub}
 + cgs={clamp_cgs} cgd={clamp_cgd}
 
+* The clamp's drain junction is the VSS-side junction of a steering
+* module whose other junction is shorted, PAD and VDD being one node.
+.model model_clamp_junction nicrail_steer_model
++ p_is=1e-20 p_rs=0 p_cj=0
++ n_is={clamp_d_is} n_n={clamp_d_n} n_ik={clamp_d_ik} n_rs={clamp_d_rs} n_cj=0
+
 .model model_trigger nicrail_trigger_model
 + tau={trigger_tau} ftrip={trigger_ftrip} wtrip={trigger_wtrip}
-+ idrv={trigger_idrv} vdrv={trigger_vdrv}
++ kdrv={trigger_kdrv} vtdrv={trigger_vtdrv} vdrv={trigger_vdrv}
 
 .model model_hold nicrail_hold_model
 + vhold={hold_vhold} gm={hold_gm} isrc={hold_isrc} isnk={hold_isnk}
-+ irel={hold_irel} cmiller={hold_cmiller}
++ irel={hold_irel} cmiller={hold_cmiller} tflag={hold_tflag}
 
 * ---------------------------------------------------------------------------
 * Macro
@@ -46,6 +52,7 @@ Rsense_vss  VSS       VSS_SENSE  25
 * The hold model senses and drives on the sense lines. Its currents stay
 * under 0.3 mA, which drops under 10 mV in the 25 ohm lines.
 Nclamp   VDD_CLAMP GATE      VSS_CLAMP  model_clamp
+Njunc    VDD_CLAMP VDD_CLAMP VSS_CLAMP  model_clamp_junction
 Ntrigger VDD_CLAMP VSS_CLAMP GATE       model_trigger
 Nhold    VDD_SENSE VSS_SENSE GATE       model_hold
 

@@ -121,21 +121,48 @@ def test_crossing_interpolates():
         fit.first_crossing(time, signal, 2.0)
 
 
-def test_hold_line_of_two_points():
-    vhold, conductance = fit.hold_line(1e-3, 4.21, 10e-3, 4.30)
-    assert conductance == pytest.approx(0.1)
-    assert vhold == pytest.approx(4.20)
+def transconductor_record(slope=130e-6, trip=4.22, source=60e-6, sink=40e-6):
+    rail = numpy.linspace(4.6, 3.9, 701)
+    drive = slope * (rail - trip)
+    output = numpy.where(drive > 0, source * numpy.tanh(drive / source), sink * numpy.tanh(drive / sink))
+    return rail, output, numpy.full_like(rail, 4.0)
 
 
-def test_hold_line_keeps_a_drooping_sign():
-    vhold, conductance = fit.hold_line(1e-3, 4.21, 10e-3, 4.16)
-    assert conductance == pytest.approx(-0.18)
-    assert vhold > 4.21
+def test_transconductor_of_known_output():
+    rail, output, flag = transconductor_record()
+    source, sink, slope = fit.fit_transconductor(rail, output, flag, 2.0)
+    assert source == pytest.approx(60e-6 * math.tanh(130e-6 * 0.38 / 60e-6), rel=1e-6)
+    assert sink == pytest.approx(40e-6 * math.tanh(130e-6 * 0.32 / 40e-6), rel=1e-6)
+    assert slope == pytest.approx(130e-6, rel=0.05)
 
 
-def test_hold_line_refuses_a_flat_rail():
+def test_transconductor_limits_in_both_orders():
+    rail, output, flag = transconductor_record(source=40e-6, sink=60e-6)
+    source, sink, _ = fit.fit_transconductor(rail, output, flag, 2.0)
+    assert source < sink
+    rail, output, flag = transconductor_record(source=60e-6, sink=40e-6)
+    source, sink, _ = fit.fit_transconductor(rail, output, flag, 2.0)
+    assert source > sink
+
+
+def test_transconductor_of_wrong_sign_fails():
+    rail, output, flag = transconductor_record()
     with pytest.raises(MeasureError):
-        fit.hold_line(1e-3, 4.2, 10e-3, 4.2)
+        fit.fit_transconductor(rail, -output, flag, 2.0)
+
+
+def test_transconductor_ignores_points_with_the_flag_down():
+    rail, output, flag = transconductor_record()
+    flag[rail < 4.0] = 0.0
+    output[rail < 4.0] = -500e-6
+    _, sink, _ = fit.fit_transconductor(rail, output, flag, 2.0)
+    assert sink < 40e-6
+
+
+def test_transconductor_with_the_flag_down_fails():
+    rail, output, flag = transconductor_record()
+    with pytest.raises(MeasureError):
+        fit.fit_transconductor(rail, output, numpy.zeros_like(rail), 2.0)
 
 
 # ---------------------------------------------------------------------------
@@ -167,9 +194,62 @@ def test_missing_environment_exits_non_zero(monkeypatch, tmp_path):
     assert not (tmp_path / "model_params.inc").exists()
 
 
-def test_cells_missing_from_netlist_come_from_schematics(tmp_path):
+# ---------------------------------------------------------------------------
+# Testbench decks
+# ---------------------------------------------------------------------------
+
+def test_leaf_includes_are_dropped(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* title\n.include circuits/nicrail_hold.sp\n.include circuits/nicrail.sp\n"
+                    ".include benches/supply.inc\nX1 A 0 A 0 G nicrail_hold\n.end\n")
+    body = fit.bench_body(str(deck), {"nicrail_hold"})
+    assert "nicrail_hold.sp" not in body
+    assert ".include circuits/nicrail.sp" in body
+    assert ".include benches/supply.inc" in body
+    assert "* title" not in body
+
+
+def test_leaf_cell_missing_from_netlist_fails(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* title\n.include circuits/nicrail_clamp.sp\n.end\n")
+    with pytest.raises(MeasureError):
+        fit.bench_body(str(deck), {"nicrail_hold"})
+
+
+def test_missing_bench_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        fit.bench_body(str(tmp_path / "no_such_bench.sp"), set())
+
+
+def test_netlist_cells_by_name(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt nicrail_steer PAD VDD VSS\n.ends nicrail_steer\n")
-    text = fit.missing_cells(str(netlist))
-    assert ".subckt nicrail_clamp" in text
-    assert ".subckt nicrail_steer" not in text
+    netlist.write_text(".subckt nicrail_steer PAD VDD VSS\n.ends\n.SUBCKT NICRAIL_HOLD A B\n.ends\n")
+    assert fit.netlist_cells(str(netlist)) == {"nicrail_steer", "nicrail_hold"}
+
+
+def test_temperature_tags():
+    assert fit.temperature_tag(-40.0) == "m40"
+    assert fit.temperature_tag(27.0) == "27"
+    assert fit.temperature_tag(125.0) == "125"
+    with pytest.raises(MeasureError):
+        fit.temperature_tag(85.0)
+
+
+def test_driver_square_law_on_a_rising_rail():
+    time = numpy.linspace(0.0, 12e-9, 12001)
+    rail = 0.5e9 * time
+    total, coupling = 40e-12, 20e-12
+    gate = numpy.zeros_like(time)
+    step = time[1] - time[0]
+    for index in range(1, len(time)):
+        current = 8e-3 * max(rail[index - 1] - 0.9, 0.0) ** 2
+        gate[index] = gate[index - 1] + step * (current + coupling * 0.5e9) / total
+    kdrv, vtdrv = fit.fit_driver(time, rail, gate, total, coupling)
+    assert kdrv == pytest.approx(8e-3, rel=0.03)
+    assert vtdrv == pytest.approx(0.9, abs=0.03)
+
+
+def test_driver_of_a_gate_that_never_climbs_fails():
+    time = numpy.linspace(0.0, 12e-9, 1201)
+    with pytest.raises(MeasureError):
+        fit.fit_driver(time, 0.5e9 * time, numpy.full_like(time, 0.05), 40e-12, 20e-12)
