@@ -12,7 +12,7 @@ export PDK_ROOT
 LAYOUT_CELLS := nicrail_steer nicrail_clamp nicrail_trigger nicrail_hold
 LAYOUT_GDS   := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-.PHONY: all venv test zap signoff sim plots layout layout-png crossings model clean
+.PHONY: all venv test zap signoff sim plots layout layout-png crossings model sweeps tlp clean
 
 all: test
 
@@ -65,7 +65,7 @@ layout-png: layout
 
 CROSSINGS := crossings/nicrail_crossings.toml
 CROSSING_CORNERS := slow_cold fast_hot_low fast_wcs_passives slow_bcs_passives
-CROSSING_BENCHES := steer_vf clamp_iv trigger_ontime hold_settle
+CROSSING_BENCHES := steer_vf clamp_iv trigger_ontime trigger_refire hold_settle
 
 crossings: venv
 	for bench in $(CROSSING_BENCHES); do \
@@ -85,6 +85,21 @@ model: build/model/nicrail.osdi
 build/model/nicrail.osdi: model/nicrail.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# model sweeps with one parameter file, e.g. make sweeps MODEL_PARAMS=PATH
+# Each writes its doc section from the run it makes, and tlp also runs
+# five points on the extracted cells.
+MODEL_PARAMS ?= model/defaults.inc
+MODEL_OSDI   := build/model/nicrail.osdi
+
+sweeps: model venv
+	$(PYTHON) model/sweeps.py $(MODEL_PARAMS) --osdi $(MODEL_OSDI) \
+	  --out build/model/sweeps --doc doc/sweeps.rst
+
+tlp: model venv layout
+	$(PYTHON) model/tlp.py $(MODEL_PARAMS) --osdi $(MODEL_OSDI) \
+	  --out build/model/tlp --doc doc/tlp.rst --png doc/tlp.png \
+	  --config $(CONFIG) --ext-out build/model/tlp_ext_
 
 # ---------------------------------------------------------------------------
 # Datasheet plots

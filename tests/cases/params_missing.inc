@@ -1,0 +1,13 @@
+* ---------------------------------------------------------------------------
+* params_missing.inc    a parameter file without hold_tflag or clamp_cgd
+* ---------------------------------------------------------------------------
+.param steer_p_is    = 8.5e-17   steer_p_n     = 1.0      steer_p_ik    = 0.245
+.param steer_p_rs    = 1.95      steer_p_cj    = 1.06p
+.param steer_n_is    = 6.95e-16  steer_n_n     = 1.013    steer_n_ik    = 0.8
+.param steer_n_rs    = 0.776     steer_n_cj    = 5.83p
+.param clamp_k       = 3.55      clamp_vth     = 0.60     clamp_lambda  = 0.08
+.param clamp_nsub    = 1.4       clamp_cgs     = 26p
+.param trigger_tau   = 105n      trigger_ftrip = 0.4      trigger_wtrip = 0.1
+.param trigger_idrv  = 12m       trigger_vdrv  = 0.25
+.param hold_vhold    = 4.21      hold_gm       = 2m       hold_isrc     = 100u
+.param hold_isnk     = 70u       hold_irel     = 180u     hold_cmiller  = 16p
