@@ -19,5 +19,6 @@ set num_threads=1
 dc Vsweep 0 1 0.02
 let leak = abs(i(vmeter)) * 1e9
 meas dc pad_leak_na max leak
+wrdata leakage_sweep.txt v(pad0) leak
 .endc
 .end

@@ -75,7 +75,9 @@ cores, the hold block as it now stands.
 | THD (stretch) | < -80 dBc | -75.2 dBc | slow_hot, 3.6 V | thd | missed |
 | Pad leakage at 125 C | < 50 nA | 23.3 nA | fast_hot | leakage | met |
 | Standby current, 3.3 V, 27 C | < 4 uA | 2.51 uA | tt | standby | met |
-| Model against transistors | < 10 % | | | model_check | not built |
+| Model against transistors, rail peak at 2 kV | < 10 % | 6.4 % | slow_cold | model_check | met |
+| Same, first 50 ns rail peak (own row) | < 10 % | 5.8 % | slow_hot | model_check | met |
+| Same, pad peak (own row) | < 10 % | 5.9 % | slow_hot | model_check | met |
 
 The clamp currents are the whole supply current, which bounds the clamp
 current from above. The 30 slow_cold samples of the zap give a rail peak
@@ -95,7 +97,16 @@ the trip inputs read below the trip, but at standby bias the
 proportional sink lowers the gate only slowly, and HOLD with its
 hysteresis falls near 2.1 us. No row limits it, and it is listed.
 The planted steering fault, drawn in both the schematic and the layout,
-is caught by the pad leakage row.
+is caught by the pad leakage row. The planted hold fault, a trip divider
+resistor drawn 525 um long instead of 425 um, is caught by the hold
+level row at every corner, and it moves the model's fitted hold level
+and rail peak (doc/model.rst). The layout fault of the steering cell's
+own configuration is caught by LVS.
+
+The three model rows come from `signoff sim signoff/nicrail.toml
+model_check` at the four corners on the extracted cells, run on this
+revision's tree before its CI run; they are model figures compared with
+extracted-layout figures.
 
 The extracted THD rests on junction areas that the sign-off extraction
 gets wrong: its steering netlist gives the first NMOS finger the
@@ -155,17 +166,15 @@ Run the tests of the measurement code and the HBM source:
 
 `make model` compiles the behavioural model, model/nicrail.va, with
 OpenVAF into build/model/nicrail.osdi. model/nicrail_model.sp wires its
-four modules like the macro, and the same zap runs on it from the top of
-the tree with `ngspice -b benches/zap_model.sp`. At the tt defaults that
-run of the model prints a rail peak of 4.21 V, a first rail peak of
-2.36 V and a pad peak of 5.51 V (model figures, defaults set by hand at
-tt). The model holds the rail at its hold level with no overshoot. The
-schematic's tt rail peak was 4.61 V when the defaults were set and is
-4.20 V since the hold block's change (zap testbench, schematic, signoff
-sim at tt); the defaults were not set again. model/fit.py simulates
-the block circuits at one corner through signoff's header and netlist
-and fits the model's parameters; no bench runs it yet, and the model
-check is not built.
+modules like the macro, and `ngspice -b benches/zap_model.sp` runs the
+2 kV zap on it from the top of the tree with model/defaults.inc, the
+parameters fitted at tt. The model_check testbench of the macro
+configuration fits the model at each corner from the block testbenches
+on the extracted cells and compares its zap with the transistors
+(doc/model.rst). `make sweeps` runs the model's zaps over every pin pair
+(doc/sweeps.rst), and `make tlp` its TLP I-V curves with five points on
+the extracted cells (doc/tlp.rst, doc/tlp.png); both take the parameter
+file as `MODEL_PARAMS=path`.
 
 `make layout` writes the four leaf cells to build/layout, and `make
 layout-png` redraws doc/layout.png from them. `make crossings` runs each
@@ -173,9 +182,10 @@ block's shortest testbench at the crossings of the ranges (doc/crossings.rst).
 `make signoff` runs the macro sign-off on the drawn cells, and `make sim
 BENCH=hold CORNER=slow_hot` runs one testbench at one corner (add
 `--schematic` to a `signoff sim` command for the schematic). `make plots` runs the
-zap and THD testbenches again on the extracted layout and redraws
-doc/zap_tt.png, doc/zap_slow_cold.png and doc/thd_tt.png
-from those runs.
+zap, THD, holding, leakage and pad_cap testbenches again (about 21
+minutes) and redraws the datasheet's plots from those runs: doc/zap_tt.png,
+doc/zap_slow_cold.png, doc/thd_tt.png, doc/holding.png, doc/leakage_tt.png
+and doc/pad_cap_tt.png. doc/datasheet.rst is the datasheet.
 
 ## 3. Files
 
