@@ -366,4 +366,6 @@ min on 8 cores), worst over the four corners unless named.
      - The cause, the gate-keyed boost against the sink resistor, is in
        the note on the holding slope. The resistor was removed for DR24.
      - holding: 4.03 to 4.16 V at slow_cold from 100 uA to 1 A, and 4.03
-       to 4.38 V at every corner, rising with current.
+       to 4.38 V at every corner, rising with current. The model's gm now
+       comes from the hold block's output current against the rail, and
+       its hold level from the rail at 1 mA (doc/model.rst).

@@ -219,3 +219,28 @@ reads 15.4% there and fails, and the two other model rows still pass
 (4.9% and 5.1%). The [[fault]] entry names hold_level_corners, whose
 testbench takes about 20 s a corner, because a fault reruns its row at
 every corner and model_check takes about 7 minutes.
+
+5. Changes from the first cut
+=============================
+
+The first cut of the model and its fit changed in four places before the
+check was met.
+
+- The hold gm was read from the closed-loop rail at 1 and 10 mA. That is
+  the loop's output conductance, not the transconductance, and it came
+  out negative wherever the rail fell with current. gm now comes from the
+  hold block's output current against a swept rail with the gate held,
+  and vhold is the closed-loop rail at 1 mA.
+- The pull-up current was a constant set by hand. Fitted from the gate
+  rise on a step to 4.5 V, it drove the gate too fast at the low rail of
+  a zap's first nanoseconds, and the first rail peak read 2.03 V against
+  2.24 V at tt (9.6%). The square law in the rail, fitted on the
+  zap-like rise, gives 2.35 V (4.9%).
+- The release sink was read at a 3.6 V rail. With the planted divider
+  fault the trip falls near 3.7 V, the flag was partly up there, and the
+  fit read 15 uA for the release sink, so the model never released the
+  gate. The sink is now read at 3.0 V, and the fit fails if the flag is
+  up.
+- trigger_ontime took the gate level where the loaded rail first
+  reached 4.0 V, which it never does in 400 ns once the clamp conducts.
+  The time is now taken where the source reaches 4.0 V.
