@@ -211,11 +211,11 @@ top-level netlist, and each cell configuration judges one cell alone.
      - model fitted on the extracted layout, against the extracted layout
    * - R5
      - ``make sweeps``
-     - the revision that adds this datasheet
+     - 1d289d7
      - model, parameters of R4 at tt (model/defaults.inc)
    * - R6
      - ``make tlp``
-     - the revision that adds this datasheet
+     - 1d289d7
      - model as in R5, and five points on the extracted layout
 
 The circuits have not changed since 7b20db4 apart from comments, and the

@@ -9,7 +9,7 @@ Every figure in this section comes from the behavioural model,
 model/nicrail.va (sha256 7cf1b1442b1b), model/nicrail_model.sp (sha256
 13584c8bed29), with the parameter file ``model/defaults.inc`` (sha256
 97e70caf7ba0), unless it is named as extracted. The run that wrote this
-section was made at revision b5f10a9 (work tree with uncommitted changes)
+section was made at revision 1d289d7 (work tree with uncommitted changes)
 by
 
     make tlp MODEL_PARAMS=model/defaults.inc
