@@ -679,7 +679,8 @@ unless another run is named.
   budget of one deck on one thread: thd up to 358 s, holding 329 s,
   bounce 223 s, stability 209 s and hold_settle 117 s. zap_pairs takes
   126 s, within its 4 minutes, and the whole of R1 took 29.8 min on 8
-  cores, at the 30 min aim.
+  cores, at the 30 min aim. The model_check testbench, added since R1,
+  runs six decks in about 7 minutes a corner (R4).
 
 7. Curves
 =========

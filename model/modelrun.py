@@ -9,6 +9,7 @@ cannot be measured raises MeasureError with the reason, which the caller
 records against the run instead of dropping it.
 """
 
+import argparse
 import concurrent.futures
 import hashlib
 import math
@@ -171,6 +172,30 @@ def check_span(time, stop, tolerance=1e-3):
         raise MeasureError(f"the record ends at {time[-1]:g} s, short of {stop:g} s")
     if any(later <= earlier for earlier, later in zip(time[:-1], time[1:])):
         raise MeasureError("the record's time does not rise")
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def model_parser(description, name):
+    """Arguments that every model sweep takes, with its run folder and doc named by `name`."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("params", help="model parameter file, e.g. model/defaults.inc")
+    parser.add_argument("--osdi", default=DEFAULT_OSDI, help="compiled model")
+    parser.add_argument("--out", default=os.path.join(ROOT, "build", "model", name),
+                        help="run folder of the model runs")
+    parser.add_argument("--doc", default=os.path.join(ROOT, "doc", f"{name}.rst"),
+                        help="datasheet section to write")
+    parser.add_argument("--jobs", type=int, default=1, choices=(1, 2),
+                        help="ngspice processes at once")
+    return parser
+
+
+def check_inputs(params, osdi):
+    check_param_file(params)
+    if not os.path.isfile(osdi):
+        raise MeasureError(f"{osdi}: no compiled model, run make model")
 
 
 # ---------------------------------------------------------------------------

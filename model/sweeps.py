@@ -13,7 +13,6 @@ measured is recorded as failed with its reason, and the command then
 exits 1 after writing everything.
 """
 
-import argparse
 import csv
 import os
 import shutil
@@ -269,21 +268,11 @@ def write_doc(path, results, made):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(description="HBM zaps over every pin pair on the model")
-    parser.add_argument("params", help="model parameter file, e.g. model/defaults.inc")
-    parser.add_argument("--osdi", default=modelrun.DEFAULT_OSDI, help="compiled model")
-    parser.add_argument("--out", default=os.path.join(ROOT, "build", "model", "sweeps"),
-                        help="run folder")
-    parser.add_argument("--doc", default=os.path.join(ROOT, "doc", "sweeps.rst"),
-                        help="datasheet section to write")
-    parser.add_argument("--jobs", type=int, default=1, choices=(1, 2),
-                        help="ngspice processes at once")
+    parser = modelrun.model_parser("HBM zaps over every pin pair on the model", "sweeps")
     args = parser.parse_args(argv)
 
     try:
-        modelrun.check_param_file(args.params)
-        if not os.path.isfile(args.osdi):
-            raise MeasureError(f"{args.osdi}: no compiled model, run make model")
+        modelrun.check_inputs(args.params, args.osdi)
     except MeasureError as error:
         print(f"sweeps: {error}", file=sys.stderr)
         return 2

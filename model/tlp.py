@@ -15,7 +15,6 @@ run that fails or cannot be measured is recorded as failed with its
 reason, and the command then exits 1 after writing everything.
 """
 
-import argparse
 import csv
 import glob
 import os
@@ -622,17 +621,9 @@ def write_doc(path, png, results, curves, extracted, rows, made):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    parser = argparse.ArgumentParser(description="TLP I-V on the model, five points extracted")
-    parser.add_argument("params", help="model parameter file, e.g. model/defaults.inc")
-    parser.add_argument("--osdi", default=modelrun.DEFAULT_OSDI, help="compiled model")
-    parser.add_argument("--out", default=os.path.join(ROOT, "build", "model", "tlp"),
-                        help="run folder of the model runs")
-    parser.add_argument("--doc", default=os.path.join(ROOT, "doc", "tlp.rst"),
-                        help="datasheet section to write")
+    parser = modelrun.model_parser("TLP I-V on the model, five points extracted", "tlp")
     parser.add_argument("--png", default=os.path.join(ROOT, "doc", "tlp.png"),
                         help="plot to draw")
-    parser.add_argument("--jobs", type=int, default=1, choices=(1, 2),
-                        help="ngspice processes at once")
     parser.add_argument("--config", default="signoff/nicrail.toml",
                         help="signoff configuration that holds the tlp bench")
     parser.add_argument("--ext-out", default="build/model/tlp_ext_",
@@ -642,9 +633,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        modelrun.check_param_file(args.params)
-        if not os.path.isfile(args.osdi):
-            raise MeasureError(f"{args.osdi}: no compiled model, run make model")
+        modelrun.check_inputs(args.params, args.osdi)
         check_bench()
     except MeasureError as error:
         print(f"tlp: {error}", file=sys.stderr)

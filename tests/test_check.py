@@ -59,3 +59,15 @@ def test_compare_with_a_garbled_figure_fails():
     model = run_of(zap_text(4.2, "2.4V", 5.5))
     with pytest.raises(MeasureError):
         check.compare(model, run_of(zap_text(4.5, 2.2, 5.0)))
+
+
+# ---------------------------------------------------------------------------
+# Environment
+# ---------------------------------------------------------------------------
+
+def test_missing_environment_exits_non_zero(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert check.main() == 1
+    assert not (tmp_path / "model_params.inc").exists()
