@@ -52,12 +52,20 @@ signoff: venv layout
 
 layout: $(LAYOUT_GDS)
 
+# The kit's PCell library writes its preprocessed modules to the temp
+# folder under fixed names and deletes them after loading, so two builds
+# at once, as in the planted-fault copies, break each other. Each build
+# gets a temp folder of its own.
 build/layout/%.gds: layout/nicrail_layout.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cells=$* -r $<
+	mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  klayout -zz -rd cells=$* -r $<
 
 # doc/layout.png from the built cells
 layout-png: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/snapshot.py
+	mkdir -p build/tmp/snapshot
+	TMPDIR=$(CURDIR)/build/tmp/snapshot KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  klayout -zz -r layout/snapshot.py
 
 # ---------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
