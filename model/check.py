@@ -75,12 +75,8 @@ def model_zap(runner, osdi, params):
 
 def main():
     try:
-        folder, header, netlist, temp_c, _ = fit.environment()
-        runner = fit.Runner(folder, header, netlist)
-        params = fit.fit_all(runner, temp_c)
-        path = os.path.join(folder, "model_params.inc")
-        fit.write_params(path, params, os.environ.get("SIGNOFF_CORNER", ""))
-        osdi = compile_model(folder)
+        runner, path, params = fit.fit_corner()
+        osdi = compile_model(runner.folder)
         transistors = runner.bench("zap")
         model = model_zap(runner, osdi, path)
         errors, figures = compare(model, transistors)
@@ -88,8 +84,7 @@ def main():
         print(f"model_check: {error}", file=sys.stderr)
         return 1
 
-    for name, card in fit.NAMES.items():
-        print(f"fit_{name} = {params[name]:.6g}")
+    fit.print_params(params)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name, value in errors.items():

@@ -254,14 +254,6 @@ def bench_body(path, cells):
     return "".join(body)
 
 
-def printed_figures(text):
-    """Every 'name = number' line of an ngspice log, last value of each name."""
-    figures = {}
-    for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", text, re.MULTILINE):
-        figures[name] = value
-    return figures
-
-
 class Runner:
     """Runs block testbenches, one folder each, and fails on any ngspice error."""
 
@@ -271,8 +263,8 @@ class Runner:
         self.netlist = netlist
         self.cells = netlist_cells(netlist)
 
-    def bench(self, name, deck=None, replace=()):
-        path = os.path.join(ROOT, "benches", f"{name}.sp") if deck is None else deck
+    def bench(self, name, replace=()):
+        path = os.path.join(ROOT, "benches", f"{name}.sp")
         body = bench_body(path, self.cells)
         for old, new in replace:
             if old not in body:
@@ -549,22 +541,31 @@ def environment():
 
 
 def fit_corner():
-    """Fit at the signoff corner, write model_params.inc and return its path and values."""
+    """Fit at the signoff corner and write model_params.inc.
+
+    Returns the runner, for more testbenches on the same netlist, the
+    path of the parameter file and the fitted values.
+    """
     folder, header, netlist, temp_c, corner = environment()
-    params = fit_all(Runner(folder, header, netlist), temp_c)
+    runner = Runner(folder, header, netlist)
+    params = fit_all(runner, temp_c)
     path = os.path.join(folder, "model_params.inc")
     write_params(path, params, corner)
-    return path, params
+    return runner, path, params
+
+
+def print_params(params):
+    for name in NAMES:
+        print(f"fit_{name} = {params[name]:.6g}")
 
 
 def main():
     try:
-        _, params = fit_corner()
+        _, _, params = fit_corner()
     except MeasureError as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1
-    for name, card in NAMES.items():
-        print(f"fit_{name} = {params[name]:.6g}")
+    print_params(params)
     return 0
 
 
