@@ -169,6 +169,42 @@ def hold_ring(time, rail, level=3.8, start=50e-9, swing=0.01):
     return 0.0
 
 
+# ---------------------------------------------------------------------------
+# Hold window
+# ---------------------------------------------------------------------------
+
+NO_HOLD_WINDOW = (-99.0, 99.0)
+
+
+def hold_window(time, rail, low=3.8, high=4.6, start=50e-9):
+    """Lowest and highest rail from its entry into the hold window to the end.
+
+    The entry is the first sample at or after `start` that lies within
+    `low` to `high`, from below or from above. Everything before it, the
+    first phase of a zap and the climb or fall to the window, is passed
+    over. A rail that never enters the window after `start` gets
+    NO_HOLD_WINDOW, whose lowest and highest values lie outside any window
+    that a rail can be given, so both ends of such a limit fail.
+    """
+    time = numpy.asarray(time, dtype=float)
+    rail = numpy.asarray(rail, dtype=float)
+    if time.shape != rail.shape or time.ndim != 1 or time.size < 2:
+        raise MeasureError("time and rail must be equal records of two samples or more")
+    if not (numpy.all(numpy.isfinite(time)) and numpy.all(numpy.isfinite(rail))):
+        raise MeasureError("a sample is not finite")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    late = numpy.nonzero(time >= start)[0]
+    if late.size < 2:
+        raise MeasureError(f"the record ends before {start:g} s")
+
+    inside = late[(rail[late] >= low) & (rail[late] <= high)]
+    if inside.size == 0:
+        return NO_HOLD_WINDOW
+    held = rail[inside[0]:]
+    return float(held.min()), float(held.max())
+
+
 def main_report(function):
     """Run a post-script body and turn a measurement error into exit 1."""
     try:

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# zap_readout.py    gate rebounds and hold ring of a zap
+# zap_readout.py    gate rebounds, hold ring and hold window of a zap
 # ---------------------------------------------------------------------------
 import os
 import sys
@@ -15,6 +15,11 @@ def report():
 
     time, (rail, pad, gate) = measure.read_wrdata(os.path.join(folder, "zap_wave.txt"), 3)
     print(f"rail_hold_ring_v = {measure.hold_ring(time, rail):.4f}")
+
+    # one figure, judged at both ends of the window
+    lowest, highest = measure.hold_window(time, rail)
+    print(f"rail_hold_window_v = {lowest:.4f}")
+    print(f"rail_hold_window_v = {highest:.4f}")
 
 
 if __name__ == "__main__":

@@ -180,6 +180,10 @@ def test_zap_readout_counts_and_rings(tmp_path):
     lines = result.stdout.strip().splitlines()
     assert lines[0] == "gate_rebounds = 1"
     assert lines[1] == "rail_hold_ring_v = 0.3000"
+    # enters the window at 157 ns, on the first sample over 3.8 V
+    assert lines[2] == "rail_hold_window_v = 3.8014"
+    assert lines[3] == "rail_hold_window_v = 4.6000"
+    assert len(lines) == 4
 
 
 def test_zap_readout_fails_on_short_row(tmp_path):
@@ -196,6 +200,7 @@ def test_zap_readout_fails_without_wave_file(tmp_path):
     result = run_post("zap_readout.py", tmp_path)
     assert result.returncode != 0
     assert "rail_hold_ring_v" not in result.stdout
+    assert "rail_hold_window_v" not in result.stdout
 
 
 # ---------------------------------------------------------------------------
@@ -249,6 +254,148 @@ def test_ring_rejects_bad_records():
         measure.hold_ring(time[::-1], rail)
     with pytest.raises(measure.MeasureError):
         measure.hold_ring(time[:40], rail[:40])
+
+
+# ---------------------------------------------------------------------------
+# Hold window
+# ---------------------------------------------------------------------------
+
+def test_window_is_lowest_and_highest_after_the_entry():
+    # a first phase through the window before 50 ns, a climb to 3.79 V,
+    # entry at 4.0 V on 150 ns, peak 4.45 V, dip 3.95 V, end 4.2 V
+    time, rail = zap_record([(0, 0.0), (10e-9, 5.0), (40e-9, 1.0), (60e-9, 2.0),
+                             (149e-9, 3.79), (150e-9, 4.0), (300e-9, 4.45),
+                             (600e-9, 3.95), (2e-6, 4.2)])
+    lowest, highest = measure.hold_window(time, rail)
+    assert lowest == pytest.approx(3.95, abs=1e-9)
+    assert highest == pytest.approx(4.45, abs=1e-9)
+
+
+def test_window_entry_on_the_limit_counts():
+    time = numpy.arange(8) * 20e-9
+    rail = numpy.array([1.0, 2.0, 3.0, 3.79, 3.8, 4.1, 4.3, 4.2])
+    assert measure.hold_window(time, rail) == (3.8, 4.3)
+    rail = numpy.array([1.0, 5.0, 4.9, 4.61, 4.6, 4.1, 4.3, 4.2])
+    assert measure.hold_window(time, rail) == (4.1, 4.6)
+
+
+def test_window_keeps_a_sag_below_the_window():
+    # enters, sags to 3.6 V, comes back to 4.2 V
+    time, rail = zap_record([(0, 2.0), (60e-9, 2.0), (200e-9, 4.3), (300e-9, 4.1),
+                             (2.2e-6, 3.6), (5e-6, 4.2)])
+    lowest, highest = measure.hold_window(time, rail)
+    assert lowest == pytest.approx(3.6, abs=1e-9)
+    assert highest == pytest.approx(4.3, abs=1e-9)
+
+
+def test_window_keeps_a_rebound_above_the_window():
+    # enters, settles at 4.1 V, rebounds to 4.75 V, ends at 4.2 V
+    time, rail = zap_record([(0, 2.0), (60e-9, 2.0), (199e-9, 3.79), (200e-9, 4.1), (1e-6, 4.1),
+                             (1.2e-6, 4.75), (2e-6, 4.2)])
+    lowest, highest = measure.hold_window(time, rail)
+    assert lowest == pytest.approx(4.1, abs=1e-9)
+    assert highest == pytest.approx(4.75, abs=1e-9)
+
+
+def test_window_entered_from_above():
+    # 5.0 V at 60 ns, falling 15 mV a sample, first inside at 4.595 V on 87 ns,
+    # then 4.25 V, a dip to 4.1 V and 4.3 V at the end
+    time, rail = zap_record([(0, 2.0), (50e-9, 5.0), (60e-9, 5.0), (110e-9, 4.25),
+                             (1e-6, 4.25), (1.5e-6, 4.1), (2e-6, 4.3)])
+    lowest, highest = measure.hold_window(time, rail)
+    assert lowest == pytest.approx(4.1, abs=1e-9)
+    assert highest == pytest.approx(4.595, abs=1e-9)
+
+
+def test_window_takes_the_deeper_dip_and_higher_peak_in_either_order():
+    first = [(0, 2.0), (60e-9, 2.0), (199e-9, 3.79), (200e-9, 4.2)]
+    for dips, peaks in (((3.9, 4.0), (4.5, 4.4)), ((4.0, 3.9), (4.4, 4.5))):
+        time, rail = zap_record(first + [(300e-9, peaks[0]), (400e-9, dips[0]),
+                                         (500e-9, peaks[1]), (600e-9, dips[1]), (1e-6, 4.2)])
+        assert measure.hold_window(time, rail) == pytest.approx((3.9, 4.5), abs=1e-9)
+
+
+def test_window_without_an_entry_fails():
+    # under the window after 50 ns, and over it, though inside before 50 ns
+    for corners in ([(0, 2.0), (60e-9, 2.0), (2e-6, 3.7)],
+                    [(0, 0.0), (20e-9, 4.2), (50e-9, 4.8), (2e-6, 4.9)]):
+        time, rail = zap_record(corners)
+        lowest, highest = measure.hold_window(time, rail)
+        assert (lowest, highest) == measure.NO_HOLD_WINDOW
+        assert lowest < 3.8 and highest > 4.6
+
+
+def test_window_rejects_bad_records():
+    time, rail = zap_record([(0, 2.0), (2e-6, 4.2)])
+    with pytest.raises(measure.MeasureError):
+        measure.hold_window(time[:-1], rail)
+    with pytest.raises(measure.MeasureError):
+        measure.hold_window(time[::-1], rail)
+    repeated = time.copy()
+    repeated[100] = repeated[99]
+    with pytest.raises(measure.MeasureError):
+        measure.hold_window(repeated, rail)
+    with pytest.raises(measure.MeasureError):
+        measure.hold_window(time[:40], rail[:40])
+
+
+def test_zap_readout_without_a_hold_window(tmp_path):
+    gate = gate_record([0.0, 4.0, 2.0, 1.0, 0.0])
+    time = numpy.arange(gate.size) * 1e-9
+    write_wrdata(tmp_path / "zap_gate.txt", time, gate, numpy.ones_like(gate))
+    rail = numpy.interp(time, [0, 60e-9, time[-1]], [2.0, 2.0, 3.5])
+    write_wrdata(tmp_path / "zap_wave.txt", time, rail, rail + 1.0, gate)
+    result = run_post("zap_readout.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.strip().splitlines()
+    assert lines[2:] == ["rail_hold_window_v = -99.0000", "rail_hold_window_v = 99.0000"]
+
+
+def write_zap_gate(folder):
+    gate = gate_record([0.0, 4.0, 2.0, 1.0, 0.0])
+    time = numpy.arange(gate.size) * 1e-9
+    write_wrdata(folder / "zap_gate.txt", time, gate, numpy.ones_like(gate))
+
+
+def test_zap_readout_window_fails_on_a_garbled_wave(tmp_path):
+    write_zap_gate(tmp_path)
+    time, rail = zap_record([(0, 2.0), (60e-9, 2.0), (200e-9, 4.2), (400e-9, 4.2)])
+    write_wrdata(tmp_path / "zap_wave.txt", time, rail, rail, rail)
+    lines = (tmp_path / "zap_wave.txt").read_text().splitlines()
+    lines[250] = lines[250].replace("e-07", "e-0x", 1)
+    (tmp_path / "zap_wave.txt").write_text("\n".join(lines) + "\n")
+    result = run_post("zap_readout.py", tmp_path)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+    assert "rail_hold_window_v" not in result.stdout
+
+
+def test_zap_readout_window_fails_on_a_short_wave(tmp_path):
+    # the run stopped at 40 ns, before the hold phase
+    write_zap_gate(tmp_path)
+    time, rail = zap_record([(0, 0.0), (10e-9, 5.0), (40e-9, 4.2)])
+    write_wrdata(tmp_path / "zap_wave.txt", time, rail, rail, rail)
+    result = run_post("zap_readout.py", tmp_path)
+    assert result.returncode != 0
+    assert "ends before" in result.stderr
+    assert "rail_hold_window_v" not in result.stdout
+
+    # a single row
+    write_wrdata(tmp_path / "zap_wave.txt", time[:1], rail[:1], rail[:1], rail[:1])
+    result = run_post("zap_readout.py", tmp_path)
+    assert result.returncode != 0
+    assert "fewer than two samples" in result.stderr
+    assert "rail_hold_window_v" not in result.stdout
+
+
+def test_read_wrdata_rejects_a_garbled_line():
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(os.path.join(CASES, "garbled_wrdata.txt"), 1)
+
+
+def test_read_wrdata_rejects_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(str(tmp_path / "zap_wave.txt"), 3)
 
 
 def test_read_wrdata_rejects_disagreeing_time(tmp_path):
