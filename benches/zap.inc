@@ -16,7 +16,7 @@ Rfloat1  PAD1 0  1g
 
 .control
 set num_threads=1
-tran 2n 3u uic
+tran 2n 5u uic
 
 let rail  = v(vdd) - v(vss)
 let pad   = v(pad0) - v(vss)
