@@ -16,7 +16,7 @@
 * are kept small, so the difference decays within about 1 us and does not
 * drag the rail down in the tail of the discharge.
 XRtop  VDD_SENSE X  VSS_SENSE rhigh    w=1u   l=950u   $ 1.41 Mohm
-XRsh   X  VSS_SENSE VSS_SENSE rhigh    w=1u   l=425u   $ 0.63 Mohm, ratio 3.36 with the branch load
+XRsh   X  VSS_SENSE VSS_SENSE rhigh    w=1u   l=419u   $ 0.62 Mohm, ratio 3.40 with the branch load
 XCtop  VDD_SENSE X             cap_cmim w=20.6u l=20.6u $ 0.63 pF, fast ratio 0.28
 XCsh   X  VSS_SENSE            cap_cmim w=33u  l=33u    $ 1.6 pF, 1 us against the divider
 
