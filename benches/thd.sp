@@ -25,7 +25,11 @@ Xfix     PAD0 PAD1 VDD 0 nicrail_fixture cdecap={cdecap}
 
 .control
 set num_threads=1
-option reltol=1e-6 abstol=1e-15 vntol=1e-9
+* Tight reltol for the harmonics; abstol and vntol stay at their defaults,
+* because with abstol=1e-15 and vntol=1e-9 the operating point failed at
+* tt and 3.0 V on the schematic of the continuous hold loop. At the seven
+* other points the figure moved by at most 0.02 dB with the defaults.
+option reltol=1e-6
 tran 10n 60u 0 10n
 
 * last two periods, 1000 samples a period
