@@ -624,7 +624,7 @@ HOLD_RAIL      = 1.0
 HOLD_TRACK_GAP = 0.5
 HOLD_ROW_TOP   = 11.0     # active top of both MOS rows
 HOLD_NMOS_TAP  = 10.0     # tap lengths, the tallest finger of each row
-HOLD_PMOS_TAP  = 8.0
+HOLD_PMOS_TAP  = 10.0
 HOLD_ROW_GAP   = 3.0      # NMOS row to PMOS row, for the NWell edge
 HOLD_RES_GAP   = 1.0      # poly to poly in a resistor bank
 HOLD_GROUP_GAP = 2.5
@@ -632,8 +632,9 @@ HOLD_PNP_PITCH = (6.4, 6.92)
 
 # track order from the bottom, which only sets the crossings
 HOLD_TRACKS = [
-    "VSS", "SL", "UV", "HOLDB", "HOLDN", "HS2", "HOLD", "S4", "P3E", "SP3", "P3", "D4", "D3", "S2", "D2", "D1",
-    "S1", "Z", "Y", "PB", "NC", "NB", "E", "B", "A", "X", "VSS_SENSE", "VDD_SENSE", "GATE", "VDD",
+    "VSS", "SL", "REL", "HOLDB", "HOLDN", "HS2", "HOLD", "GCX", "Q4", "VREP", "P3E", "P3", "P4", "PP", "D4", "D3",
+    "S2", "D2", "D1", "S1", "SP", "VREPP", "PB", "NC", "NB", "E", "B", "A", "X", "VSS_SENSE", "VDD_SENSE", "GATE",
+    "VDD",
 ]
 HOLD_PORTS = ["VDD", "VSS", "VDD_SENSE", "VSS_SENSE", "GATE"]
 SPACE = {"Metal1": 0.18, "Metal3": 0.21}
@@ -894,71 +895,89 @@ def draw_hold():
     # -----------------------------------------------------------------------
     # MOS rows below the channel
     # -----------------------------------------------------------------------
+    # Mr and Mrp are single fingers as wide as one finger of Mon and Mop,
+    # placed between the two halves of their device, so each 1:20 ratio is
+    # a count of equal fingers.
     load_d1 = (2.0, 4.0, 1, ("D1", "VSS"), "D1")
     load_d2 = (2.0, 4.0, 1, ("D2", "VSS"), "D2")
     cross_1 = (1.6, 4.0, 1, ("D1", "VSS"), "D2")
     cross_2 = (1.6, 4.0, 1, ("D2", "VSS"), "D1")
     load_dummy = (2.0, 4.0, 1, ("VSS",), "VSS")
+    sink_half = (5.0, 1.0, 10, ("VSS", "GCX"), "Q4")
     nmos_right = hold_row(drawing, channel, "n", 0.0, [
         "tap",
         (2.0, 4.0, 1, ("NB", "VSS"), "NB"),                  # Mnb
         (2.0, 4.0, 1, ("PB", "VSS"), "NB"),                  # Mnbo
+        (1.4, 4.0, 1, ("VREPP", "VSS"), "NB"),               # Mnrep
         (2.0, 4.0, 1, ("NC", "VSS"), "NC"),                  # Mnc
         (10.0, 4.0, 1, ("PB", "VSS"), "NC"),                 # Mnco
-        (2.0, 1.0, 1, ("Y", "VSS"), "Z"),                    # Ma
-        (10.0, 1.0, 1, ("PB", "Z"), "Y"),                    # Mb
         "tap",
         load_dummy, load_d1, load_d2, cross_1, cross_2,
         "tap",
         cross_2, cross_1, load_d2, load_d1, load_dummy,
         "tap",
-        (4.0, 2.0, 1, ("D3", "VSS"), "D3"),                  # Mn3
-        (4.0, 2.0, 1, ("D4", "VSS"), "D4"),                  # Mn4
-        (4.0, 2.0, 1, ("P3", "P3E"), "D3"),                  # Mn3o
+        (4.0, 2.0, 2, ("D3", "VSS"), "D3"),                  # Mn3
+        (2.0, 2.0, 1, ("Q4", "VSS"), "D3"),                  # Mn3a
+        (2.0, 2.0, 1, ("P4", "P3E"), "D3"),                  # Mn3b
+        (4.0, 2.0, 2, ("P3E", "P3"), "D3"),                  # Mn3o
         (4.0, 1.0, 1, ("P3E", "VSS"), "X"),                  # Men
         "tap",
-        (40.0, 2.0, 10, ("S4", "GATE"), "D4"),               # Mn4o
-        (20.0, 0.45, 2, ("S4", "VSS"), "HOLDB"),             # Msw
+        (2.0, 2.0, 1, ("D4", "VSS"), "D4"),                  # Mn4
+        (2.0, 2.0, 1, ("PP", "VSS"), "D4"),                  # Mn4m
         (2.0, 2.0, 1, ("HOLD", "VSS"), "D4"),                # Mhs
         (8.0, 2.0, 1, ("HOLD", "HS2"), "D4"),                # Mhs2
         (2.0, 0.5, 1, ("HS2", "VSS"), "HOLDN"),              # Mhsw
         "tap",
+        sink_half,
+        (0.5, 1.0, 1, ("VREP", "VSS"), "VREP"),              # Mr
+        sink_half,
+        (12.0, 1.0, 2, ("GCX", "GATE"), "X"),                # Mcx
+        "tap",
         (0.5, 4.0, 1, ("HOLDN", "VSS"), "HOLD"),             # Min
         (1.0, 2.0, 1, ("HOLDB", "VSS"), "HOLDN"),            # Mbn
-        (2.0, 0.5, 1, ("UV", "VSS"), "HOLDB"),               # Mdn
+        (2.0, 0.5, 1, ("REL", "VSS"), "HOLDB"),              # Mdn
         "tap",
-        (100.0, 0.45, 10, ("SL", "GATE"), "UV"),             # Ms
-        (10.0, 0.5, 1, ("UV", "VSS"), "SL"),                 # Mlim
+        (100.0, 0.45, 10, ("SL", "GATE"), "REL"),            # Ms
+        (10.0, 0.5, 1, ("REL", "VSS"), "SL"),                # Mlim
         "tap",
     ])
 
     pair_1 = (5.0, 1.0, 1, ("D1", "S1"), "A")
     pair_2 = (5.0, 1.0, 1, ("D2", "S1"), "B")
     pair_dummy = (5.0, 1.0, 1, ("VDD",), "VDD")
-    out_3 = (12.5, 1.0, 2, ("S2", "D3"), "D2")
-    out_4 = (12.5, 1.0, 2, ("S2", "D4"), "D1")
-    out_dummy = (12.5, 1.0, 2, ("VDD",), "VDD")
+    out_3 = (2.5, 1.0, 1, ("S2", "D3"), "D2")
+    out_4a = (2.5, 1.0, 1, ("S2", "Q4"), "D1")
+    out_4b = (2.5, 1.0, 1, ("S2", "D4"), "D1")
+    out_dummy = (2.5, 1.0, 1, ("VDD",), "VDD")
+    source_half = (20.0, 1.0, 10, ("SP", "GATE"), "P4")
     pmos_left = nmos_right + HOLD_ROW_GAP
     pmos_right = hold_row(drawing, channel, "p", pmos_left, [
         "tap",
+        (2.8, 2.0, 1, ("VREP", "VDD"), "PB"),                # Mprep
+        (12.0, 2.0, 3, ("S1", "VDD"), "PB"),                 # Mt1
         (4.0, 2.0, 1, ("PB", "VDD"), "PB"),                  # Mpb
-        (4.0, 2.0, 1, ("S1", "VDD"), "PB"),                  # Mt1
-        (4.0, 2.0, 1, ("S2", "VDD"), "PB"),                  # Mt2
+        (8.0, 2.0, 2, ("S2", "VDD"), "PB"),                  # Mt2
         "tap",
         pair_dummy, pair_1, pair_2, pair_2, pair_1, pair_dummy,
         "tap",
-        out_dummy, out_3, out_4, out_4, out_3,
+        out_dummy, out_3, out_4a, out_3, out_4b,
         "tap",
-        out_3, out_4, out_4, out_3, out_dummy,
+        out_4b, out_3, out_4a, out_3, out_dummy,
         "tap",
         (4.0, 2.0, 1, ("P3", "VDD"), "P3"),                  # Mp3
         (16.0, 2.0, 2, ("HOLD", "VDD"), "P3"),               # Mhf
         (0.5, 4.0, 1, ("HOLDN", "VDD"), "HOLD"),             # Mip
         (1.0, 2.0, 1, ("HOLDB", "VDD"), "HOLDN"),            # Mbp
-        (2.0, 1.0, 1, ("UV", "VDD"), "HOLDB"),               # Mup
+        (2.0, 1.0, 1, ("REL", "VDD"), "HOLDB"),              # Mup
         "tap",
-        (40.0, 2.0, 10, ("SP3", "GATE"), "P3"),              # Mp3o
-        (16.0, 0.45, 4, ("VDD", "SP3"), "UV"),               # Mse
+        (4.0, 2.0, 1, ("PP", "VDD"), "PP"),                  # Mpp
+        (4.0, 2.0, 1, ("P4", "VDD"), "PP"),                  # Mppo
+        "tap",
+        source_half,
+        (2.0, 1.0, 1, ("VREPP", "VDD"), "VREPP"),            # Mrp
+        source_half,
+        "tap",
+        (100.0, 1.0, 10, ("VDD", "SP"), "PB"),               # Mcasp
         "tap",
     ])
     drawing.rect("NWell", pmos_left - 1.0, HOLD_ROW_TOP - HOLD_PMOS_TAP - 0.9, pmos_right + 1.0, HOLD_ROW_TOP + 0.9)
@@ -971,17 +990,22 @@ def draw_hold():
     x = 0.0
     for pcell, name, w, l, count, ends in (
         ("rhigh", "Rb",  0.5, 4216.0, 68, ("VDD", "NB")),
-        ("rhigh", "Ry",  1.0, 676.0,  10, ("GATE", "Y")),
         ("rhigh", "Rhf", 0.5, 1550.0, 20, ("HOLD", "VSS")),
         ("rhigh", "Rbl", 0.5, 310.0,  4,  ("GATE", "VSS")),
         ("rhigh", "Rhn", 0.5, 620.0,  8,  ("HOLDN", "VDD")),
         ("rhigh", "Rhb", 0.5, 620.0,  8,  ("HOLDB", "VSS")),
         ("rhigh", "Rnc", 0.5, 620.0,  8,  ("NC", "VSS")),
-        ("rppd",  "Rz",  1.0, 155.0,  2,  ("Z", "VSS")),
         ("rppd",  "Rs",  1.0, 14.3,   1,  ("VSS", "SL")),
     ):
         x = resistor_bank(drawing, channel, pcell, x, base, w, segment(l, count), {name: ends}, [name] * count)
         x += HOLD_GROUP_GAP
+
+    # expansion resistors, interleaved between dummies
+    w, l, count = 0.5, 450.0, 6
+    x = resistor_bank(drawing, channel, "rhigh", x + 0.6, base, w, segment(l, count),
+                      {"Re": ("Q4", "VREP"), "Rep": ("P4", "VREPP")},
+                      [""] + ["Re", "Rep", "Rep", "Re"] * (count // 2) + [""], tie="VSS")
+    x += HOLD_GROUP_GAP + 0.6
 
     # Trip reference. DigiBnd marks its substrate as a net of its own for
     # extraction, so the PNP collectors and the resistor bodies land on
@@ -1017,8 +1041,9 @@ def draw_hold():
     falls = [box.center().x for layer, _, box in channel.pads if layer == "Metal3"]
     falls += [x for _, x, _, layer in channel.pins if layer == "Metal3"]
     x = -0.6
-    for side, plates in ((72.83, ("VDD", "GATE")), (72.83, ("VDD", "GATE")), (21.2, ("VDD", "NC")),
-                         (14.0, ("VDD", "P3")), (38.7, ("VDD_SENSE", "X")), (62.0, ("X", "VSS_SENSE"))):
+    for side, plates in ((72.83, ("VDD", "GATE")), (72.83, ("VDD", "GATE")), (14.0, ("VDD", "NC")),
+                         (14.0, ("VDD", "P3")), (20.0, ("VDD", "P4")), (20.6, ("VDD_SENSE", "X")),
+                         (33.0, ("X", "VSS_SENSE"))):
         while any(abs(pin - fall) < clear for pin, clear in ((x + 2.6, 1.5), (x + side - 1.9, 2.0)) for fall in falls):
             x += 0.5
         x = mim(drawing, channel, x, base + 3.5, side, side, plates) + 1.0
