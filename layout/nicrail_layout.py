@@ -1014,7 +1014,7 @@ def draw_hold():
     x = reference + 2.0
     divider = (
         ("Rtop", 1.0, 950.0, 16, ("VDD_SENSE", "X")),
-        ("Rsh",  1.0, 425.0, 6,  ("X", "VSS_SENSE")),
+        ("Rsh",  1.0, 419.0, 6,  ("X", "VSS_SENSE")),
     )
     branch = (0.5, 620.0, 10)
     emitter = (0.5, 83.0, 2)
