@@ -38,7 +38,9 @@ Xpads4   PAD0_4 PAD1_4 0 quiet_pads
 
 .control
 set num_threads=1
-tran 2n 18u 0 50n uic
+save i(l.xsupply1.lsource) i(l.xsupply2.lsource) i(l.xsupply3.lsource) i(l.xsupply4.lsource)
+save v(xfix1.xdut.gate) v(xfix2.xdut.gate)
+tran 2n 18u 0 200n uic
 let down   = abs(i(l.xsupply1.lsource)) * 1e6
 let up     = abs(i(l.xsupply2.lsource)) * 1e6
 let down_c = abs(i(l.xsupply3.lsource)) * 1e6

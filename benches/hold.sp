@@ -15,7 +15,8 @@ Xpads    PAD0 PAD1 0 quiet_pads
 
 .control
 set num_threads=1
-tran 20n 40u 0 200n uic
+save v(vdd)
+tran 20n 40u 0 1u uic
 meas tran rail_at_1ma_v avg v(vdd) from=35u to=40u
 .endc
 .end

@@ -11,7 +11,11 @@ Iforce5  0 VDD5 pwl(0 0 1n 1.33 51n 1.33 52n 1)
 
 .control
 set num_threads=1
-tran 5n 20u 0 50n uic
+save v(vdd1) v(vdd2) v(vdd3) v(vdd4) v(vdd5)
+save v(xfix1.xdut.xcore.vdd_clamp) v(xfix2.xdut.xcore.vdd_clamp) v(xfix3.xdut.xcore.vdd_clamp)
+save v(xfix4.xdut.xcore.vdd_clamp) v(xfix5.xdut.xcore.vdd_clamp)
+save v(xfix1.xdut.gate) v(xfix2.xdut.gate) v(xfix3.xdut.gate) v(xfix4.xdut.gate) v(xfix5.xdut.gate)
+tran 5n 20u 0 200n uic
 
 * A fixture whose clamp never carried 0.5 A during the pulse was not fired,
 * and gets a failing rail of 0.

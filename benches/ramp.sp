@@ -21,7 +21,8 @@ Xpads2   PAD0_2 PAD1_2 0 quiet_pads
 
 .control
 set num_threads=1
-tran 2n 3u 0 20n uic
+save i(vsupply1) i(vsupply2) v(xfix1.xdut.gate)
+tran 2n 3u 0 100n uic
 let highest = abs(i(vsupply1)) * 1e6
 let corner  = abs(i(vsupply2)) * 1e6
 meas tran after_highest max highest from=2u to=3u

@@ -10,8 +10,9 @@ hold loop stability bench
 * Newton gets more iterations and a 1e12 ohm shunt on every node, because
 * the emitter nodes of the trip branches can leave the matrix singular on
 * the way to the operating point. The shunt carries 1 pA per volt against
-* 0.2 uA in each branch.
-.option itl1=1000 itl6=1000 rshunt=1e12
+* 0.2 uA in each branch. keepopinfo keeps the AC run's own operating point
+* as a plot, so that no separate op has to find it again.
+.option itl1=1000 itl6=1000 rshunt=1e12 keepopinfo
 
 * ---------------------------------------------------------------------------
 * Rail clamp core with its loop opened at the hold output
@@ -52,21 +53,24 @@ foreach current 1m 10m 100m 1
   * values, as at power-up (ngspice notes on the transient operating
   * point). reset clears the setting, so it is given at each current.
   optran 0 0 0 10n 10u 0
-  op
+  ac dec 40 1 100g
+
+  * operating point, the plot before the AC plot
+  setplot previous
   let rail_v = v(VV)
   let gate_v = v(GLV)
   echo "operating point at $current A: rail $&rail_v V, gate $&gate_v V"
-
-  let pm = 0
   let in_hold = 0
   if rail_v > 3.5
     if rail_v < 5.5
       let in_hold = 1
     end
   end
-  if in_hold > 0
-    ac dec 40 1 100g
+  set hold_state = $&in_hold
+  setplot next
 
+  let pm = 0
+  if $hold_state > 0
     * Middlebrook's combination of the voltage and current return ratios
     let tv = -v(GDV)/v(GLV)
     let ix = -v.xcurrent.vprobe#branch

@@ -11,7 +11,8 @@ Xpads    PAD0 PAD1 0 quiet_pads
 
 .control
 set num_threads=1
-tran 20n 100u 0 500n uic
+save i(vsupply)
+tran 20n 100u 0 2u uic
 let supply = -i(vsupply) * 1e6
 meas tran supply_ua avg supply from=90u to=100u
 .endc

@@ -26,7 +26,9 @@ Xfix     PAD0 PAD1 VDD 0 nicrail_fixture cdecap={cdecap}
 .control
 set num_threads=1
 option reltol=1e-6 abstol=1e-15 vntol=1e-9
-tran 10n 60u 0 10n
+save v(pad0)
+* linearize keeps the 10 ns grid of the FFT.
+tran 10n 60u 0 50n
 
 * last two periods, 1000 samples a period
 linearize v(pad0)

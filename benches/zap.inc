@@ -16,7 +16,9 @@ Rfloat1  PAD1 0  1g
 
 .control
 set num_threads=1
-tran 2n 3u uic
+save v(vdd) v(vss) v(pad0) v(xfix.xdut.gate) v(xfix.xdut.xcore.vss_clamp) i(vmeter)
+* The print step stays at 2 ns, the grid of the readout.
+tran 2n 3u 0 10n uic
 
 let rail  = v(vdd) - v(vss)
 let pad   = v(pad0) - v(vss)
