@@ -17,8 +17,8 @@ Xclamp   VDD 0 GATE nicrail_clamp
 set num_threads=1
 save v(vdd) v(gate) v(xhold.hold)
 * The largest step is 50 ns through the 20 us at standby, and trtol is
-* tightened from 7 to 1 for the step. With 50 ns steps at the default trtol
-* the flag came 0.12 ns later than with 1 ns steps throughout.
+* tightened from 7 to 1 for the rail step. With 50 ns steps at the default
+* trtol the flag came 0.12 ns later than with 1 ns steps throughout.
 option trtol=1
 tran 1n 20.5u 0 50n uic
 meas tran t_step when v(vdd)=4.4 rise=1 from=20u

@@ -17,8 +17,10 @@ Rfloat1  PAD1 0  1g
 .control
 set num_threads=1
 save v(vdd) v(vss) v(pad0) v(xfix.xdut.gate) v(xfix.xdut.xcore.vss_clamp) i(vmeter)
-* The print step stays at 2 ns, the grid of the readout.
-tran 2n 3u 0 10n uic
+* The largest step is 5 ns, because with 10 ns and no core decoupling the
+* run stopped at 104 ns on a timestep too small in the hold block. The print
+* step stays at 2 ns, the grid of the readout.
+tran 2n 3u 0 5n uic
 
 let rail  = v(vdd) - v(vss)
 let pad   = v(pad0) - v(vss)

@@ -35,14 +35,9 @@ Xfix4    PAD_D PAD1_D 0 VSS_D nicrail_fixture cdecap={cdecap}
 Rfloat4a VSS_D 0 1g
 Rfloat4b PAD1_D 0 1g
 
-* A corner at 50 ns puts a time point where the hold window opens, so the
-* window's first value is simulated rather than interpolated over a long step.
-Vwindow  WINDOW 0 pwl(0 0 50n 0 1u 0)
-
 .control
 set num_threads=1
-save v(pad_a) v(pad_b) v(pad_c) v(pad_d)
-tran 2n 1u 0 10n uic
+tran 2n 1u uic
 
 * every pad is taken against its grounded pin, node 0
 let pad_a = v(pad_a)
