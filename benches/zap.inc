@@ -14,13 +14,14 @@ Rground  VSS 0   1m
 Rfloat   VDD 0   1g
 Rfloat1  PAD1 0  1g
 
+* largest step from the deck, for the control block
+.csparam step_max={step_max}
+
 .control
 set num_threads=1
 save v(vdd) v(vss) v(pad0) v(xfix.xdut.gate) v(xfix.xdut.xcore.vss_clamp) i(vmeter)
-* The largest step is 5 ns, because with 10 ns and no core decoupling the
-* run stopped at 104 ns on a timestep too small in the hold block. The print
-* step stays at 2 ns, the grid of the readout.
-tran 2n 3u 0 5n uic
+* The print step stays at 2 ns, the grid of the readout.
+tran 2n 3u 0 $&step_max uic
 
 let rail  = v(vdd) - v(vss)
 let pad   = v(pad0) - v(vss)
