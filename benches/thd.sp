@@ -30,7 +30,9 @@ set num_threads=1
 * tt and 3.0 V on the schematic of the continuous hold loop. At the seven
 * other points the figure moved by at most 0.02 dB with the defaults.
 option reltol=1e-6
-tran 10n 60u 0 10n
+save v(pad0)
+* linearize keeps the 10 ns grid of the FFT.
+tran 10n 60u 0 50n
 
 * last two periods, 1000 samples a period
 linearize v(pad0)
