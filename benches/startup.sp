@@ -14,7 +14,7 @@ Rquiet1  PAD1 0 1meg
 .control
 set num_threads=1
 save v(vdd)
-tran 20n 60u 0 1u uic
+tran 20n 60u 0 200n uic
 meas tran hold_level_v avg v(vdd) from=55u to=60u
 meas tran startup_peak_v max v(vdd)
 .endc

@@ -94,16 +94,18 @@ XMppo  P4 PP VDD VDD sg13_hv_pmos w=4u  l=2u           $ M4b into the source dri
 * The difference current flows through Re from a diode replica of the
 * output device, so the device gate moves by Re times the imbalance and
 * its current grows exponentially with the error. Near balance both
-* devices sit near 1 uA and the loop gm stays near 50 uS, while 0.1 V
-* below the hold level the sink carries tens of microamperes. Mcx caps
-* the sink through X at a low rail, and Mcasp caps the source.
-XRe    Q4 VREP VSS rhigh       w=0.5u l=450u           $ 1.45 Mohm, sets the expansion
+* devices sit near 1 uA, so the small-signal gm stays low while the sink
+* grows quickly once the rail falls under the hold level. Re sets both.
+* At 1.45 Mohm the drawn cell, with the wiring capacitance at D1 and D2,
+* had under 40 deg of phase margin at 1 mA with 1 nF. Mcx caps the sink
+* through X at a low rail, and Mcasp caps the source.
+XRe    Q4 VREP VSS rhigh       w=0.5u l=262.5u         $ 0.85 Mohm, sets the expansion
 XMprep VREP PB VDD VDD sg13_hv_pmos w=2.8u l=2u        $ 0.14 uA into the replica
 XMr    VREP VREP VSS VSS sg13_hv_nmos w=0.5u l=1u      $ replica, 1:20 of Mon
 XMcx   GATE X GCX VSS sg13_hv_nmos w=12u l=1u          $ sink cap, follows the rail through X
 XMon   GCX Q4 VSS VSS sg13_hv_nmos w=10u l=1u          $ expansive sink
 
-XRep   P4 VREPP VSS rhigh      w=0.5u l=450u           $ 1.45 Mohm, matched to Re
+XRep   P4 VREPP VSS rhigh      w=0.5u l=262.5u         $ 0.85 Mohm, matched to Re
 XCp4   VDD P4 cap_cmim w=20u l=20u                     $ 0.6 pF, P4 follows a fast rail with VREPP
 XMnrep VREPP NB VSS VSS sg13_hv_nmos w=1.4u l=4u       $ 0.14 uA into the replica
 XMrp   VREPP VREPP VDD VDD sg13_hv_pmos w=2u l=1u      $ replica, 1:20 of Mop

@@ -1001,7 +1001,7 @@ def draw_hold():
         x += HOLD_GROUP_GAP
 
     # expansion resistors, interleaved between dummies
-    w, l, count = 0.5, 450.0, 6
+    w, l, count = 0.5, 262.5, 6
     x = resistor_bank(drawing, channel, "rhigh", x + 0.6, base, w, segment(l, count),
                       {"Re": ("Q4", "VREP"), "Rep": ("P4", "VREPP")},
                       [""] + ["Re", "Rep", "Rep", "Re"] * (count // 2) + [""], tie="VSS")
