@@ -33,6 +33,14 @@ Vrel     VDD_R 0 pwl(0 0 2u 3.0)
 Xrel     VDD_R 0 VDD_R 0 GATE_R nicrail_hold
 Vgrel    GATE_R 0 1.0
 
+* release flag on a zap-like climb
+* The rail jumps to 1.5 V as in the first phase of a zap, then climbs at
+* 10 V/us through the hold level, so the divider reads with its fast ratio
+* and the rail-slope boost speeds up the detector, as in a zap.
+Vfl      VDD_F 0 pwl(0 0 20n 1.5 150n 1.5 500n 5.0)
+Xfl      VDD_F 0 VDD_F 0 GATE_F nicrail_hold
+Vgfl     GATE_F 0 1.0
+
 * Miller capacitance
 * An operating point of this deck does not converge, so the capacitance
 * is read from a slow rail ramp under 0.5 V, where no device conducts.
@@ -51,9 +59,11 @@ meas tran rail_10ma_v avg v(vdd_h) from=35u to=40u
 * release sink, as a current out of the gate
 meas tran release_a avg i(vgrel) from=35u to=40u
 meas tran release_flag_v max v(xrel.hold) from=35u to=40u
+meas tran release_rail avg v(vdd_r) from=35u to=40u
 let release_limit_ua = -release_a * 1e6
 echo "release_limit_ua = $&release_limit_ua"
 echo "release_flag_v = $&release_flag_v"
+echo "release_rail_v = $&release_rail"
 
 * Miller capacitance from 0.25 V/us
 meas tran miller_a avg i(vgmil) from=36.5u to=37.5u
@@ -64,6 +74,27 @@ echo "miller_cap_pf = $&miller_cap_pf"
 let output = i(vggm)
 linearize v(vdd_g) output v(xgm.hold)
 wrdata hold_output.txt v(vdd_g) output v(xgm.hold)
+
+* release flag on the climb, in a run of its own at a fine step
+* Each figure prints a failing value unless its measure ran.
+tran 1n 600n 0 1n uic
+let flag_rail_v = -1
+let flag_rise_ns = -1
+let t_flag10 = 0
+let t_flag50 = 0
+let t_flag90 = 0
+meas tran t_flag10 when v(xfl.hold)='0.1*v(vdd_f)' rise=1 td=150n
+meas tran t_flag50 when v(xfl.hold)='0.5*v(vdd_f)' rise=1 td=150n
+meas tran t_flag90 when v(xfl.hold)='0.9*v(vdd_f)' rise=1 td=150n
+if t_flag50 > 150n
+  meas tran rail_at_flag find v(vdd_f) at=t_flag50
+  let flag_rail_v = rail_at_flag
+end
+if t_flag10 > 150n & t_flag90 > t_flag10
+  let flag_rise_ns = (t_flag90 - t_flag10) * 1e9
+end
+echo "flag_rail_v = $&flag_rail_v"
+echo "flag_rise_ns = $&flag_rise_ns"
 
 .endc
 .end

@@ -10,7 +10,7 @@ model/nicrail_model.sp joins them into ``nicrail_model`` with the wire
 loads and sense lines of the macro. The model is continuous-time only, so
 every switch in it is a smooth function of the node voltages. A deck loads
 the compiled model with ``pre_osdi`` and includes one parameter file
-beside the netlist: model/defaults.inc, set by hand at tt, or the
+beside the netlist: model/defaults.inc, which holds the fit at tt, or the
 model_params.inc that model/fit.py writes at a corner.
 
 The modules are:
@@ -27,10 +27,28 @@ The modules are:
 - Trigger (``nicrail_trigger_model``). A first-order RC detector, and a
   pull-up of kdrv (rail - vtdrv)^2 that conducts while the detector lags
   the rail by more than ftrip of it.
-- Hold (``nicrail_hold_model``). A transconductance gm about the hold
-  level, limited to isrc and isnk, with the Miller capacitance. A release
-  flag with a first-order delay tflag switches between this output and
-  the release sink irel.
+- Hold (``nicrail_hold_model``). A proportional output that is on at all
+  times, the release sink irel, and the Miller capacitance cmiller. Each
+  side of the output is an expansive device, i0 exp(x) or i0 exp(-x),
+  in series with its limit, so the output grows exponentially with the
+  error and then settles at isrc above the hold level and at isnk below
+  it. A release flag with hysteresis rises at vflag, falls at vfall and
+  follows its target with a first-order delay tflag. It gates the release
+  sink alone.
+
+The gate current of the hold module, out of GATE, is
+
+.. code-block:: text
+
+    x     = (V(VDD,VSS) - vhold) / ve + asinh(i0 (isnk - isrc) / (2 isrc isnk))
+    Igate = isrc / (1 + isrc/i0 exp(-x)) - isnk / (1 + isnk/i0 exp(x))
+            - (1 - flag) irel + cmiller dV(VDD,GATE)/dt
+
+where the asinh term puts the zero of the output at vhold when the two
+limits differ. Each sink falls to half within 0.1 V of VSS and the source
+within 0.1 V of VDD, where the output devices leave saturation. The flag
+switches over 10 mV, because two inverters square up the flag in the
+block.
 
 2. Parameters
 =============
@@ -91,38 +109,128 @@ each parameter with the testbench and the figure that sets it.
      - V
      - hold_line
      - rail at 1 mA with the hold block driving the clamp
-   * - gm, isrc, isnk
-     - A/V, A
+   * - i0, ve, isrc, isnk
+     - A, V, A, A
      - hold_line
-     - gate current against a rail swept from 4.6 to 3.3 V with the gate
-       held at 1.0 V and the flag up: slope near zero current and the
-       extremes of the sweep
+     - least-squares fit of the output law to the gate current against a
+       rail swept from 4.6 to 3.3 V in 30 us with the gate held at 1.0 V,
+       while the flag is up; the law's centre is fitted with them and
+       dropped
    * - irel
      - A
      - hold_line
-     - gate current at a 3.0 V rail, flag down, gate at 1.0 V
+     - gate current at a 3.0 V rail, flag down, gate at 1.0 V, less the
+       model's own proportional sink at that rail
    * - cmiller
      - F
      - hold_line
      - gate current of an unbiased block on a 0.25 V/us rail ramp
    * - tflag
      - s
-     - hold_settle
-     - flag delay after the rail step to 4.5 V, over ln 2
+     - hold_line
+     - 10 to 90% rise of the flag on a 10 V/us rail climb, gate at
+       1.0 V, over ln 9
+   * - vflag
+     - V
+     - hold_line
+     - rail where the flag crosses half the rail on the same climb, less
+       the climb's travel in ln 2 tflag
+   * - vfall
+     - V
+     - hold_line
+     - rail where the flag falls under half the rail on the swept rail
    * - nsub, wtrip, vdrv
      - 1, V, V
      - none
      - set by hand: weak-inversion slope, trip width and the pull-up's
        triode drop
 
-The transconductor of the hold block is soft. At tt its gate current
-runs almost linearly from 48 uA at a 4.6 V rail to -36 uA at 3.9 V, so
-isrc and isnk are the extremes of the sweep more than true limits. The
-closed loop holds 4.149 V at 1 mA and 4.139 V at 10 mA in hold_line at tt
-(extracted cells), a slope of -1.1 mV/mA, which the model does not follow:
-its rail sits at vhold at any clamp current.
+The table gives the hold parameters that model_check fitted at each
+corner on the extracted cells, in the run of section 3, with the rms
+error of the output law against the swept gate current.
 
-The pull-up fit gives a negative vtdrv at every corner (-1.0 to -1.8 V)
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - vhold (V)
+     - 4.186
+     - 4.091
+     - 4.276
+     - 4.323
+   * - i0 (uA)
+     - 12.4
+     - 83.1
+     - 8.6
+     - 14.9
+   * - ve (mV)
+     - 64.0
+     - 38.4
+     - 83.0
+     - 105.3
+   * - isrc (uA)
+     - 17.5
+     - 11.7
+     - 16.9
+     - 31.9
+   * - isnk (uA)
+     - 44.8
+     - 46.0
+     - 30.8
+     - 49.7
+   * - irel (uA)
+     - 223
+     - 209
+     - 204
+     - 221
+   * - vflag (V)
+     - 4.262
+     - 4.557
+     - 4.134
+     - 4.298
+   * - vfall (V)
+     - 3.946
+     - 3.892
+     - 3.975
+     - 4.028
+   * - tflag (ns)
+     - 10.1
+     - 6.3
+     - 14.0
+     - 16.5
+   * - Output law, rms error (uA)
+     - 0.37
+     - 0.41
+     - 0.16
+     - 0.20
+
+The source side settles within the sweep, but the flag falls while the
+sink still grows, near -39 uA (-27 uA at slow_hot), so isnk is where the
+fitted law levels off beyond the sweep. At slow_cold the output turns
+over within 0.1 V at up to 300 uA/V, and the fit puts i0 above both
+limits, so there the law acts as two logistic steps with no exponential
+stretch. The zero of the swept output lies 10 to 37 mV under the
+closed-loop rail at 1 mA, because the divider lags the falling rail.
+vhold is therefore taken from the closed loop and the law's own centre is
+dropped. The closed loop holds 4.186 V at 1 mA and 4.187 V at 10 mA at
+tt, and the model sits at vhold at any clamp current.
+
+The flag is read on a climb, not from the step of hold_settle. On the
+climb of a zap the trip divider reads with its fast capacitive ratio,
+under its DC ratio, and the rail-slope boost speeds up the detector, so
+the flag rises between 0.05 V under and 0.51 V over the hold level, with
+a 10 to 90% rise of 14 to 36 ns. From standby bias, as in hold_settle,
+the flag takes 115 to 142 ns (model_check at revision 170db0b, extracted
+cells), which the model does not follow. The release sink stays on until
+the flag rises, so vflag sets the rail peak of the zap more than any
+other parameter.
+
+The pull-up fit gives a negative vtdrv at every corner (-1.2 to -2.1 V)
 with a small kdrv, so the fitted current rises with the rail nearly in
 proportion, as a short-channel device in velocity saturation does. The
 clamp's drain junction is read from 10 uA to 1 mA, because under 10 uA
@@ -145,8 +253,11 @@ phase sets the rail peak, two own rows hold the rail peak of the first
 50 ns and the pad peak to 10% as well.
 
 The table gives the figures of
-``signoff sim signoff/nicrail.toml model_check --corner tt,slow_cold,slow_hot,fast_hot``
-on the extracted cells, run on the tree of this revision.
+
+    signoff sim signoff/nicrail.toml model_check --corner CORNER --samples 0
+
+run once for each corner, model figures against extracted-layout figures,
+on the tree of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -158,67 +269,71 @@ on the extracted cells, run on the tree of this revision.
      - slow_hot
      - fast_hot
    * - Rail peak (V)
-     - 4.31 / 4.47
-     - 4.36 / 4.66
-     - 4.33 / 4.34
-     - 4.45 / 4.52
+     - 4.33 / 4.44
+     - 4.60 / 4.59
+     - 4.24 / 4.38
+     - 4.42 / 4.62
    * - Rail peak error, limit 10%
-     - 3.6%
-     - 6.4%
-     - 0.2%
-     - 1.4%
-   * - First rail peak (V)
-     - 2.35 / 2.24
-     - 2.36 / 2.28
-     - 2.59 / 2.44
-     - 2.40 / 2.27
-   * - First rail peak error, limit 10%
-     - 4.9%
-     - 3.5%
-     - 5.8%
-     - 5.4%
-   * - Pad peak (V)
-     - 5.78 / 5.50
-     - 5.85 / 5.61
-     - 5.87 / 5.54
-     - 5.66 / 5.35
-   * - Pad peak error, limit 10%
-     - 5.1%
+     - 2.4%
+     - 0.1%
+     - 3.1%
      - 4.3%
-     - 5.9%
-     - 5.7%
+   * - First rail peak (V)
+     - 2.38 / 2.24
+     - 2.38 / 2.28
+     - 2.60 / 2.44
+     - 2.45 / 2.27
+   * - First rail peak error, limit 10%
+     - 6.1%
+     - 4.5%
+     - 6.5%
+     - 7.7%
+   * - Pad peak (V)
+     - 5.83 / 5.50
+     - 5.89 / 5.61
+     - 5.90 / 5.54
+     - 5.74 / 5.40
+   * - Pad peak error, limit 10%
+     - 6.0%
+     - 5.0%
+     - 6.5%
+     - 6.3%
 
-The model reads the rail low at slow_cold, where the transistors
-overshoot the 4.06 V hold level by 0.6 V after the release and the
-model's flag delay gives 0.3 V. It reads the first peak and the pad
+The model reads the rail peak low at tt, slow_hot and fast_hot. Once its
+flag is up, the model's output sources and pulls the rail back towards
+vhold, while the transistors keep the rail near its peak for about 1 us
+as the divider's fast ratio decays. It reads the first peak and the pad
 high at every corner. No mismatch samples were run on this bench,
 because each sample repeats the whole fit.
 
-The whole bench takes about 7 minutes a corner on one thread: steer_vf
-73 s, clamp_iv 17 s, hold_line 33 s, hold_settle 132 s, trigger_ontime
-about 100 s, and the two zaps.
+The whole bench takes 6 to 7 minutes a corner on one thread (358 to
+398 s with the four corners run at once on four cores): steer_vf about
+67 s, clamp_iv 42 s, hold_line 85 to 110 s, trigger_ontime 75 to 86 s,
+the transistor zap 70 s and the model zap under a second.
 
 4. Planted fault
 ================
 
 tests/faults/hold_trip_divider.patch draws the lower resistor of the hold
-block's trip divider 525 um long instead of 425 um, in the schematic and
-in the layout, so the cell still passes DRC and LVS
-(``signoff run signoff/nicrail_hold.toml`` on the patched copy: both
-passed). Its [[fault]] entry in signoff/nicrail.toml expects
-hold_level_corners to fail. On a patched copy of the tree, the hold
-testbench gave 3.69 V at tt and 3.59 V at slow_cold (extracted), under
-the 3.8 V floor.
+block's trip divider 519 um long instead of 419 um, in the schematic and
+in the layout, so the cell still passes DRC and LVS. Its [[fault]] entry
+in signoff/nicrail.toml expects hold_level_corners to fail. On a patched
+copy of the tree at this revision, ``signoff sim signoff/nicrail.toml
+hold --corner tt,slow_cold,slow_hot,fast_hot`` gave 3.70, 3.61, 3.81 and
+3.85 V (extracted), under the 3.8 V floor at tt and slow_cold.
 
-The same patch moves the model's figure, because the fit reads the
-changed hold_line testbench. In ``signoff sim signoff/nicrail.toml
-model_check --corner tt`` on the patched copy, the fitted vhold fell from
-4.149 to 3.691 V and the model's rail peak from 4.31 to 3.76 V, while the
-transistors' rail peak moved only from 4.47 to 4.44 V. model_agreement
-reads 15.4% there and fails, and the two other model rows still pass
-(4.9% and 5.1%). The [[fault]] entry names hold_level_corners, whose
-testbench takes about 20 s a corner, because a fault reruns its row at
-every corner and model_check takes about 7 minutes.
+The same patch moves the model's level, because the fit reads the
+changed hold_line testbench, but not its rail peak. In ``signoff sim
+signoff/nicrail.toml model_check --corner tt`` on the patched copy, the
+fitted vhold fell from 4.186 to 3.704 V and vfall from 3.946 to 3.489 V,
+while the flag still rose at 4.27 V on the climb and vflag moved only
+from 4.262 to 4.207 V. The model's rail peak moved from 4.33 to 4.27 V
+and the transistors' from 4.44 to 4.35 V, so the three model rows still
+pass there (1.8%, 6.2% and 6.1%). The zap peak is set by the release
+flag, which the divider's fast ratio governs on the climb, so the model
+rows do not catch this fault, and the [[fault]] entry names
+hold_level_corners, whose testbench ran the four corners in 46 s on
+four cores.
 
 5. Changes from the first cut
 =============================
@@ -228,9 +343,9 @@ check was met.
 
 - The hold gm was read from the closed-loop rail at 1 and 10 mA. That is
   the loop's output conductance, not the transconductance, and it came
-  out negative wherever the rail fell with current. gm now comes from the
-  hold block's output current against a swept rail with the gate held,
-  and vhold is the closed-loop rail at 1 mA.
+  out negative wherever the rail fell with current. The output law now
+  comes from the hold block's output current against a swept rail with
+  the gate held, and vhold is the closed-loop rail at 1 mA.
 - The pull-up current was a constant set by hand. Fitted from the gate
   rise on a step to 4.5 V, it drove the gate too fast at the low rail of
   a zap's first nanoseconds, and the first rail peak read 2.03 V against

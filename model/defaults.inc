@@ -23,17 +23,20 @@
 .param clamp_d_n      = 1.012977e+00
 .param clamp_d_ik     = 5.901709e-01
 .param clamp_d_rs     = 2.614555e-01
-.param trigger_tau    = 1.407430e-07
-.param trigger_ftrip  = 3.809608e-01
-.param trigger_kdrv   = 1.191071e-04
-.param trigger_vtdrv  = -1.279956e+00
-.param hold_vhold     = 4.148964e+00
-.param hold_gm        = 1.352470e-04
-.param hold_isrc      = 4.845773e-05
-.param hold_isnk      = 4.835730e-05
-.param hold_irel      = 2.485590e-04
-.param hold_cmiller   = 1.600410e-11
-.param hold_tflag     = 9.221707e-08
+.param trigger_tau    = 1.407931e-07
+.param trigger_ftrip  = 3.809593e-01
+.param trigger_kdrv   = 9.119216e-05
+.param trigger_vtdrv  = -1.546794e+00
+.param hold_vhold     = 4.185926e+00
+.param hold_i0        = 1.243917e-05
+.param hold_ve        = 6.397518e-02
+.param hold_isrc      = 1.747204e-05
+.param hold_isnk      = 4.484939e-05
+.param hold_irel      = 2.230876e-04
+.param hold_cmiller   = 1.600600e-11
+.param hold_vflag     = 4.262079e+00
+.param hold_vfall     = 3.945509e+00
+.param hold_tflag     = 1.010475e-08
 .param clamp_nsub     = 1.400000e+00
 .param trigger_wtrip  = 1.000000e-01
 .param trigger_vdrv   = 2.500000e-01

@@ -185,32 +185,99 @@ def first_crossing(time, signal, level, after=0.0, rising=True):
     raise MeasureError(f"no crossing of {level:g} after {after:g} s")
 
 
-def fit_transconductor(rail, output, flag, flag_up, share=0.3):
-    """Limits and slope of the hold output against a falling rail.
+def hold_output(error, i0, ve, isrc, isnk):
+    """Output of the hold model at a rail error from vhold, as in nicrail.va."""
+    error = numpy.asarray(error, dtype=float)
+    x = error / ve + math.asinh(i0 * (isnk - isrc) / (2.0 * isrc * isnk))
+    source = 0.5 * isrc * (1.0 + numpy.tanh(0.5 * (x - math.log(isrc / i0))))
+    sink = 0.5 * isnk * (1.0 + numpy.tanh(0.5 * (-x - math.log(isnk / i0))))
+    return source - sink
 
-    Only the part of the sweep with the flag up counts. The slope is the
-    least-squares line of the points whose current lies within share of
-    the smaller limit, and must be positive: the output sources above the
-    trip and sinks below it.
+
+def least_squares(residual, start, iterations=200):
+    """Levenberg-Marquardt on a residual vector, with a forward-difference Jacobian."""
+    point = numpy.asarray(start, dtype=float)
+    error = residual(point)
+    cost = float(error @ error)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = numpy.empty((error.size, point.size))
+        for index in range(point.size):
+            step = 1e-6 * max(abs(point[index]), 1e-3)
+            moved = point.copy()
+            moved[index] += step
+            jacobian[:, index] = (residual(moved) - error) / step
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        while damping < 1e12:
+            shift = numpy.linalg.lstsq(normal + damping * numpy.diag(numpy.diag(normal)),
+                                       -gradient, rcond=None)[0]
+            trial = point + shift
+            trial_error = residual(trial)
+            trial_cost = float(trial_error @ trial_error)
+            if numpy.isfinite(trial_cost) and trial_cost < cost:
+                break
+            damping *= 4.0
+        else:
+            break
+        improvement = cost - trial_cost
+        point, error, cost = trial, trial_error, trial_cost
+        damping /= 3.0
+        if improvement <= 1e-12 * max(cost, 1e-30):
+            break
+    return point, cost
+
+
+def fit_expansive(rail, output, flag, flag_up, tolerance=0.05):
+    """i0, ve, isrc and isnk of the hold output against a falling rail.
+
+    Only the part of the sweep with the flag up counts, because the
+    release sink adds to the output while the flag is down. The centre of
+    the law is fitted with the rest and then dropped, since the model
+    takes its level from the closed loop. The fit fails if its rms error
+    exceeds `tolerance` of the output's span.
     """
     rail = numpy.asarray(rail, dtype=float)
     output = numpy.asarray(output, dtype=float)
     up = numpy.asarray(flag, dtype=float) >= flag_up
     if not (numpy.all(numpy.isfinite(rail)) and numpy.all(numpy.isfinite(output))):
         raise MeasureError("a hold output sample is not finite")
-    if numpy.count_nonzero(up) < 10:
+    if numpy.count_nonzero(up) < 20:
         raise MeasureError("the release flag is not up in the sweep")
     rail, output = rail[up], output[up]
     source, sink = float(numpy.max(output)), float(-numpy.min(output))
     if source <= 0 or sink <= 0:
         raise MeasureError("the hold output does not both source and sink")
-    near = numpy.abs(output) <= share * min(source, sink)
-    if numpy.count_nonzero(near) < 5:
-        raise MeasureError("fewer than 5 hold output points near the trip")
-    slope = numpy.polyfit(rail[near], output[near], 1)[0]
-    if slope <= 0:
+    scale = source + sink
+
+    order = numpy.argsort(output)
+    centre = float(numpy.interp(0.0, output[order], rail[order]))
+    if numpy.polyfit(rail, output, 1)[0] <= 0:
         raise MeasureError("the hold output does not rise with the rail")
-    return source, sink, float(slope)
+
+    # centre, then the logarithms of i0, ve, isrc and isnk
+    def residual(point):
+        values = numpy.exp(point[1:])
+        return (hold_output(rail - point[0], *values) - output) / scale
+
+    start = [centre, math.log(0.5 * min(source, sink)), math.log(0.05),
+             math.log(source), math.log(1.2 * sink)]
+    point, cost = least_squares(residual, start)
+    if not numpy.all(numpy.isfinite(point)):
+        raise MeasureError("the hold output fit did not converge")
+    rms = math.sqrt(cost / rail.size)
+    if rms > tolerance:
+        raise MeasureError(f"the hold output law misses the sweep by {rms:.1%} rms of its span")
+    i0, ve, isrc, isnk = (float(value) for value in numpy.exp(point[1:]))
+    return i0, ve, isrc, isnk
+
+
+def falling_level(time, rail, flag, after):
+    """Rail where the flag first falls under half the rail after `after`."""
+    rail = numpy.asarray(rail, dtype=float)
+    when = first_crossing(time, numpy.asarray(flag, dtype=float) - 0.5 * rail, 0.0,
+                          after=after, rising=False)
+    return float(numpy.interp(when, time, rail))
 
 
 # ---------------------------------------------------------------------------
@@ -449,37 +516,50 @@ def fit_trigger(runner, total_cap, coupling_cap):
 
 
 # ---------------------------------------------------------------------------
-# Hold, from hold_line and hold_settle
+# Hold, from hold_line
 # ---------------------------------------------------------------------------
 
-# The flag must be up while the output limits are read, and down while
-# the release sink is.
+# The flag must be up while the output law is read, and down while the
+# release sink is. CLIMB is the rail slope of the flag case in hold_line.
 FLAG_UP   = 2.0
 FLAG_DOWN = 0.5
 SWEEP     = (8e-6, 38e-6)
+CLIMB     = 10e6
 
 
 def fit_hold(runner):
     run = runner.bench("hold_line")
     time, (rail, output, flag) = run.wave("hold_output.txt", 3)
     sweep = (time >= SWEEP[0]) & (time <= SWEEP[1])
-    isrc, isnk, gm = fit_transconductor(rail[sweep], output[sweep], flag[sweep], FLAG_UP)
+    i0, ve, isrc, isnk = fit_expansive(rail[sweep], output[sweep], flag[sweep], FLAG_UP)
 
     # The loop holds the rail where its output is zero at any clamp
     # current, so the level is the rail at 1 mA.
-    params = {"vhold": run.value("rail_1ma_v"), "gm": gm, "isrc": isrc, "isnk": isnk,
-              "irel": run.value("release_limit_ua") * 1e-6,
+    vhold = run.value("rail_1ma_v")
+    params = {"vhold": vhold, "i0": i0, "ve": ve, "isrc": isrc, "isnk": isnk,
               "cmiller": run.value("miller_cap_pf") * 1e-12}
+
+    # The release reading holds the proportional sink as well, so the
+    # model's own sink at that rail is taken off.
     if run.value("release_flag_v") > FLAG_DOWN:
         raise MeasureError("the release flag is up while the release sink is read")
+    release_rail = run.value("release_rail_v") - vhold
+    params["irel"] = (run.value("release_limit_ua") * 1e-6
+                      + float(hold_output(release_rail, i0, ve, isrc, isnk)))
     if params["irel"] <= 0 or params["cmiller"] <= 0:
         raise MeasureError("the release sink or the Miller capacitance is not positive")
 
-    # A first-order flag crosses half way after ln 2 of its time constant.
-    settle = runner.bench("hold_settle").value("detector_settle_ns") * 1e-9
-    if settle <= 0:
-        raise MeasureError("the release flag rises before the rail step")
-    params["tflag"] = settle / math.log(2.0)
+    # A first-order flag rises from 10 to 90 % in ln 9 of its time
+    # constant and crosses half way ln 2 after its target.
+    rise = run.value("flag_rise_ns") * 1e-9
+    flag_rail = run.value("flag_rail_v")
+    if rise <= 0 or flag_rail <= 0:
+        raise MeasureError("the release flag does not rise on the climb")
+    params["tflag"] = rise / math.log(9.0)
+    params["vflag"] = flag_rail - CLIMB * math.log(2.0) * params["tflag"]
+    params["vfall"] = falling_level(time[sweep], rail[sweep], flag[sweep], SWEEP[0])
+    if not params["vfall"] < params["vflag"]:
+        raise MeasureError("the release flag falls above the rail where it rises")
     return params
 
 
@@ -497,8 +577,9 @@ NAMES = {
     "d_rs": "clamp_d_rs",
     "tau": "trigger_tau", "ftrip": "trigger_ftrip", "kdrv": "trigger_kdrv",
     "vtdrv": "trigger_vtdrv",
-    "vhold": "hold_vhold", "gm": "hold_gm", "isrc": "hold_isrc", "isnk": "hold_isnk",
-    "irel": "hold_irel", "cmiller": "hold_cmiller", "tflag": "hold_tflag",
+    "vhold": "hold_vhold", "i0": "hold_i0", "ve": "hold_ve", "isrc": "hold_isrc",
+    "isnk": "hold_isnk", "irel": "hold_irel", "cmiller": "hold_cmiller",
+    "vflag": "hold_vflag", "vfall": "hold_vfall", "tflag": "hold_tflag",
 }
 
 # Shape parameters that no testbench sets: the clamp's weak-inversion

@@ -162,52 +162,63 @@ endmodule
 // ===========================================================================
 // Hold loop
 // ===========================================================================
-// Class AB output. The proportional current gm (rail - vhold) is limited
-// to isrc when sourcing and to isnk when sinking, and the source part is
-// drawn from VDD while the sink part returns to VSS. A release flag, up
-// within the sink band isnk/gm below vhold, switches between this output
-// and the release sink irel. The flag follows its target with the time
-// constant tflag, which stands for the detector and flag delay.
+// The proportional output is on at all times. Each side is an expansive
+// device, i0 exp(+-x) with x = (rail - vhold)/ve, in series with its
+// limit L, which gives L / (1 + L/i0 exp(-+x)). The output grows
+// exponentially with the error at first, then settles at isrc above the
+// hold level and at isnk below it. The source side is drawn from VDD and
+// the sink side returns to VSS. The release flag rises at vflag, falls at
+// vfall and follows its target with the time constant tflag. It gates the
+// release sink irel alone.
 module nicrail_hold_model (VDD, VSS, GATE);
     inout VDD, VSS, GATE;
     electrical VDD, VSS, GATE;
     electrical flag;
 
-    parameter real vhold   = 4.21     from (0:inf) ;  // V, hold_line
-    parameter real gm      = 2e-3     from (0:inf) ;  // A/V, hold_line
-    parameter real isrc    = 100e-6   from (0:inf) ;  // A, hold_line
-    parameter real isnk    = 70e-6    from (0:inf) ;  // A, hold_line
-    parameter real irel    = 180e-6   from [0:inf) ;  // A, hold_line
+    parameter real vhold   = 4.19     from (0:inf) ;  // V, hold_line
+    parameter real i0      = 12e-6    from (0:inf) ;  // A, hold_line
+    parameter real ve      = 64e-3    from (0:inf) ;  // V, hold_line
+    parameter real isrc    = 17e-6    from (0:inf) ;  // A, hold_line
+    parameter real isnk    = 45e-6    from (0:inf) ;  // A, hold_line
+    parameter real irel    = 220e-6   from [0:inf) ;  // A, hold_line
     parameter real cmiller = 16e-12   from [0:inf) ;  // F, hold_line
-    parameter real tflag   = 100e-9   from (0:inf) ;  // s, hold_settle
+    parameter real vflag   = 4.26     from (0:inf) ;  // V, hold_line
+    parameter real vfall   = 3.95     from (0:inf) ;  // V, hold_line
+    parameter real tflag   = 10e-9    from (0:inf) ;  // s, hold_line
 
-    // Crossover current of the output pair. It keeps the split between the
-    // source and sink sides smooth through zero.
-    localparam real icross = 1e-6;
+    // Output compliance. Each sink falls to half within vsat of VSS and the
+    // source within vsat of VDD, where the output devices leave saturation.
+    localparam real vsat = 0.1;
 
-    real error, ihold, isource, band, target, up;
+    // Width of the flag's switch, narrow because two inverters square up
+    // the flag in the block.
+    localparam real wflag = 10e-3;
+
+    real rail, x, isource, isink, threshold, target, up, room_low, room_high;
 
     analog begin
-        error = V(VDD, VSS) - vhold;
+        rail = V(VDD, VSS);
 
-        // proportional output, limited each side
-        if (error >= 0.0)
-            ihold = isrc * tanh(gm * error / isrc);
-        else
-            ihold = isnk * tanh(gm * error / isnk);
-        isource = 0.5 * (ihold + sqrt(ihold * ihold + icross * icross));
+        // expansive sides, each in series with its limit
+        // The asinh term moves the zero of the output to vhold when the
+        // two limits differ.
+        x       = (rail - vhold) / ve + asinh(i0 * (isnk - isrc) / (2.0 * isrc * isnk));
+        isource = 0.5 * isrc * (1.0 + tanh(0.5 * (x - ln(isrc / i0))));
+        isink   = 0.5 * isnk * (1.0 + tanh(0.5 * (-x - ln(isnk / i0))));
 
-        // release flag, scaled to one siemens
-        band   = isnk / gm;
-        target = 0.5 * (1.0 + tanh((error + 2.0 * band) / band));
+        // release flag with hysteresis, scaled to one siemens
+        up        = min(max(V(flag, VSS), 0.0), 1.0);
+        threshold = vflag - (vflag - vfall) * up;
+        target    = 0.5 * (1.0 + tanh((rail - threshold) / wflag));
         I(flag, VSS) <+ V(flag, VSS) - target;
         I(flag, VSS) <+ ddt(tflag * V(flag, VSS));
-        up = min(max(V(flag, VSS), 0.0), 1.0);
 
-        // output while the flag is up, release sink while it is down
-        I(VDD, GATE) <+ up * isource;
-        I(GATE, VSS) <+ up * (isource - ihold);
-        I(GATE, VSS) <+ (1.0 - up) * irel;
+        // output, and the release sink while the flag is down
+        room_low  = 0.5 * (1.0 + tanh(2.0 * (V(GATE, VSS) - vsat) / vsat));
+        room_high = 0.5 * (1.0 + tanh(2.0 * (V(VDD, GATE) - vsat) / vsat));
+        I(VDD, GATE) <+ room_high * isource;
+        I(GATE, VSS) <+ room_low * isink;
+        I(GATE, VSS) <+ room_low * (1.0 - up) * irel;
 
         // Miller capacitance
         I(VDD, GATE) <+ ddt(cmiller * V(VDD, GATE));

@@ -27,8 +27,9 @@
 + kdrv={trigger_kdrv} vtdrv={trigger_vtdrv} vdrv={trigger_vdrv}
 
 .model model_hold nicrail_hold_model
-+ vhold={hold_vhold} gm={hold_gm} isrc={hold_isrc} isnk={hold_isnk}
-+ irel={hold_irel} cmiller={hold_cmiller} tflag={hold_tflag}
++ vhold={hold_vhold} i0={hold_i0} ve={hold_ve} isrc={hold_isrc} isnk={hold_isnk}
++ irel={hold_irel} cmiller={hold_cmiller}
++ vflag={hold_vflag} vfall={hold_vfall} tflag={hold_tflag}
 
 * ---------------------------------------------------------------------------
 * Macro

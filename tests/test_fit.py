@@ -121,48 +121,66 @@ def test_crossing_interpolates():
         fit.first_crossing(time, signal, 2.0)
 
 
-def transconductor_record(slope=130e-6, trip=4.22, source=60e-6, sink=40e-6):
-    rail = numpy.linspace(4.6, 3.9, 701)
-    drive = slope * (rail - trip)
-    output = numpy.where(drive > 0, source * numpy.tanh(drive / source), sink * numpy.tanh(drive / sink))
+def hold_record(i0=6e-6, ve=0.05, source=18e-6, sink=45e-6, centre=4.16):
+    rail = numpy.linspace(4.6, 3.95, 651)
+    output = fit.hold_output(rail - centre, i0, ve, source, sink)
     return rail, output, numpy.full_like(rail, 4.0)
 
 
-def test_transconductor_of_known_output():
-    rail, output, flag = transconductor_record()
-    source, sink, slope = fit.fit_transconductor(rail, output, flag, 2.0)
-    assert source == pytest.approx(60e-6 * math.tanh(130e-6 * 0.38 / 60e-6), rel=1e-6)
-    assert sink == pytest.approx(40e-6 * math.tanh(130e-6 * 0.32 / 40e-6), rel=1e-6)
-    assert slope == pytest.approx(130e-6, rel=0.05)
+def test_hold_output_is_zero_at_the_level():
+    assert fit.hold_output(0.0, 6e-6, 0.05, 18e-6, 45e-6) == pytest.approx(0.0, abs=1e-15)
+    assert fit.hold_output(1.0, 6e-6, 0.05, 18e-6, 45e-6) == pytest.approx(18e-6, rel=1e-6)
+    assert fit.hold_output(-1.0, 6e-6, 0.05, 18e-6, 45e-6) == pytest.approx(-45e-6, rel=1e-6)
 
 
-def test_transconductor_limits_in_both_orders():
-    rail, output, flag = transconductor_record(source=40e-6, sink=60e-6)
-    source, sink, _ = fit.fit_transconductor(rail, output, flag, 2.0)
-    assert source < sink
-    rail, output, flag = transconductor_record(source=60e-6, sink=40e-6)
-    source, sink, _ = fit.fit_transconductor(rail, output, flag, 2.0)
-    assert source > sink
+def test_hold_output_is_exponential_near_the_level():
+    small = fit.hold_output(numpy.array([0.01, 0.02]), 1e-9, 0.05, 1e-3, 1e-3)
+    assert small == pytest.approx(2e-9 * numpy.sinh(numpy.array([0.2, 0.4])), rel=1e-4)
 
 
-def test_transconductor_of_wrong_sign_fails():
-    rail, output, flag = transconductor_record()
+def test_expansive_law_of_known_output():
+    rail, output, flag = hold_record()
+    i0, ve, source, sink = fit.fit_expansive(rail, output, flag, 2.0)
+    assert i0 == pytest.approx(6e-6, rel=0.02)
+    assert ve == pytest.approx(0.05, rel=0.02)
+    assert source == pytest.approx(18e-6, rel=0.02)
+    assert sink == pytest.approx(45e-6, rel=0.02)
+
+
+def test_expansive_law_of_wrong_sign_fails():
+    rail, output, flag = hold_record()
     with pytest.raises(MeasureError):
-        fit.fit_transconductor(rail, -output, flag, 2.0)
+        fit.fit_expansive(rail, -output, flag, 2.0)
 
 
-def test_transconductor_ignores_points_with_the_flag_down():
-    rail, output, flag = transconductor_record()
+def test_expansive_law_of_a_line_fails():
+    rail, _, flag = hold_record()
+    output = 150e-6 * (rail - 4.16) + 20e-6 * numpy.sin(40 * rail)
+    with pytest.raises(MeasureError):
+        fit.fit_expansive(rail, output, flag, 2.0)
+
+
+def test_expansive_law_ignores_points_with_the_flag_down():
+    rail, output, flag = hold_record()
     flag[rail < 4.0] = 0.0
-    output[rail < 4.0] = -500e-6
-    _, sink, _ = fit.fit_transconductor(rail, output, flag, 2.0)
-    assert sink < 40e-6
+    output[rail < 4.0] = -300e-6
+    _, _, _, sink = fit.fit_expansive(rail, output, flag, 2.0)
+    assert sink == pytest.approx(45e-6, rel=0.05)
 
 
-def test_transconductor_with_the_flag_down_fails():
-    rail, output, flag = transconductor_record()
+def test_expansive_law_with_the_flag_down_fails():
+    rail, output, flag = hold_record()
     with pytest.raises(MeasureError):
-        fit.fit_transconductor(rail, output, numpy.zeros_like(rail), 2.0)
+        fit.fit_expansive(rail, output, numpy.zeros_like(rail), 2.0)
+
+
+def test_flag_falling_level():
+    time = numpy.linspace(0.0, 30e-6, 3001)
+    rail = 4.6 - 1.3 * time / 30e-6
+    flag = numpy.where(rail > 3.95, rail, 0.0)
+    assert fit.falling_level(time, rail, flag, 1e-6) == pytest.approx(3.95, abs=2e-3)
+    with pytest.raises(MeasureError):
+        fit.falling_level(time, rail, rail, 1e-6)
 
 
 # ---------------------------------------------------------------------------

@@ -11,6 +11,7 @@
 + clamp_d_ik = 0.59 clamp_d_rs = 0.26
 .param trigger_tau = 105n trigger_ftrip = 0.4 trigger_wtrip = 0.1
 .param trigger_kdrv = 0.12m trigger_vtdrv = -1.28 trigger_vdrv = 0.25
-.param hold_vhold = 4.21 hold_gm = 2m hold_isrc = 100u
-.param hold_isnk = 70u hold_irel = 180u hold_cmiller = 16p
-.param hold_tflag = 100n
+.param hold_vhold = 4.19 hold_i0 = 12u hold_ve = 64m
++ hold_isrc = 17u hold_isnk = 45u
+.param hold_irel = 220u hold_cmiller = 16p
+.param hold_vflag = 4.26 hold_vfall = 3.95 hold_tflag = 10n

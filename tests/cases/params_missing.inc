@@ -9,5 +9,6 @@
 .param clamp_nsub    = 1.4       clamp_cgs     = 26p
 .param trigger_tau   = 105n      trigger_ftrip = 0.4      trigger_wtrip = 0.1
 .param trigger_idrv  = 12m       trigger_vdrv  = 0.25
-.param hold_vhold    = 4.21      hold_gm       = 2m       hold_isrc     = 100u
-.param hold_isnk     = 70u       hold_irel     = 180u     hold_cmiller  = 16p
+.param hold_vhold    = 4.19      hold_i0       = 12u      hold_ve       = 64m
+.param hold_isrc     = 17u       hold_isnk     = 45u      hold_irel     = 220u
+.param hold_cmiller  = 16p       hold_vflag    = 4.26     hold_vfall    = 3.95
