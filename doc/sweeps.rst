@@ -6,10 +6,10 @@ nicrail behavioural model: HBM sweeps
 ===============================
 
 Every figure in this section comes from the behavioural model,
-model/nicrail.va (sha256 7cf1b1442b1b), model/nicrail_model.sp (sha256
-13584c8bed29), with the parameter file ``model/defaults.inc`` (sha256
-97e70caf7ba0), unless it is named as extracted. The run that wrote this
-section was made at revision 1d289d7 by
+model/nicrail.va (sha256 a77c77257b55), model/nicrail_model.sp (sha256
+4ea5c3927e74), with the parameter file ``model/defaults.inc`` (sha256
+d5084d26477e), unless it is named as extracted. The run that wrote this
+section was made at revision 338f9df by
 
     make sweeps MODEL_PARAMS=model/defaults.inc
 
@@ -56,16 +56,16 @@ amperes, all from the model with ``model/defaults.inc``.
 =======  ============  ========  ========  ========  ===========  ======
 Zap      Pin peak (V)  Rail (V)  PAD0 (V)  PAD1 (V)  Current (A)  Status
 =======  ============  ========  ========  ========  ===========  ======
-+0.5 kV  +5.17         +4.36     +5.17     +0.39     +0.314       ok
-+1 kV    +5.18         +4.34     +5.18     +0.39     +0.630       ok
-+2 kV    +5.78         +4.31     +5.78     +0.39     +1.260       ok
-+3 kV    +7.50         +4.28     +7.50     +0.39     +1.888       ok
-+4 kV    +9.19         +4.25     +9.19     +0.39     +2.520       ok
--0.5 kV  -1.12         -0.69     -1.12     -0.13     -0.316       ok
--1 kV    -1.39         -0.69     -1.39     -0.13     -0.632       ok
--2 kV    -1.90         -0.69     -1.90     -0.13     -1.265       ok
--3 kV    -2.41         -0.69     -2.41     -0.13     -1.897       ok
--4 kV    -2.92         -0.69     -2.92     -0.13     -2.531       ok
++0.5 kV  +5.19         +4.35     +5.19     +0.39     +0.314       ok
++1 kV    +5.22         +4.34     +5.22     +0.39     +0.630       ok
++2 kV    +5.83         +4.33     +5.83     +0.39     +1.262       ok
++3 kV    +7.55         +4.33     +7.55     +0.39     +1.895       ok
++4 kV    +9.25         +4.32     +9.25     +0.39     +2.528       ok
+-0.5 kV  -1.12         -0.04     -1.12     -0.00     -0.316       ok
+-1 kV    -1.39         -0.03     -1.39     -0.00     -0.632       ok
+-2 kV    -1.90         -0.03     -1.90     -0.00     -1.265       ok
+-3 kV    -2.41         -0.03     -2.41     -0.00     -1.898       ok
+-4 kV    -2.92         -0.03     -2.92     -0.00     -2.531       ok
 =======  ============  ========  ========  ========  ===========  ======
 
 1.2.2 PAD1 zapped, VSS grounded
@@ -74,16 +74,16 @@ Zap      Pin peak (V)  Rail (V)  PAD0 (V)  PAD1 (V)  Current (A)  Status
 =======  ============  ========  ========  ========  ===========  ======
 Zap      Pin peak (V)  Rail (V)  PAD0 (V)  PAD1 (V)  Current (A)  Status
 =======  ============  ========  ========  ========  ===========  ======
-+0.5 kV  +5.17         +4.36     +0.39     +5.17     +0.314       ok
-+1 kV    +5.18         +4.34     +0.39     +5.18     +0.630       ok
-+2 kV    +5.78         +4.31     +0.39     +5.78     +1.260       ok
-+3 kV    +7.50         +4.28     +0.39     +7.50     +1.888       ok
-+4 kV    +9.19         +4.25     +0.39     +9.19     +2.520       ok
--0.5 kV  -1.12         -0.69     -0.13     -1.12     -0.316       ok
--1 kV    -1.39         -0.69     -0.13     -1.39     -0.632       ok
--2 kV    -1.90         -0.69     -0.13     -1.90     -1.265       ok
--3 kV    -2.41         -0.69     -0.13     -2.41     -1.897       ok
--4 kV    -2.92         -0.69     -0.13     -2.92     -2.531       ok
++0.5 kV  +5.19         +4.35     +0.39     +5.19     +0.314       ok
++1 kV    +5.22         +4.34     +0.39     +5.22     +0.630       ok
++2 kV    +5.83         +4.33     +0.39     +5.83     +1.262       ok
++3 kV    +7.55         +4.33     +0.39     +7.55     +1.895       ok
++4 kV    +9.25         +4.32     +0.39     +9.25     +2.528       ok
+-0.5 kV  -1.12         -0.04     -0.00     -1.12     -0.316       ok
+-1 kV    -1.39         -0.03     -0.00     -1.39     -0.632       ok
+-2 kV    -1.90         -0.03     -0.00     -1.90     -1.265       ok
+-3 kV    -2.41         -0.03     -0.00     -2.41     -1.898       ok
+-4 kV    -2.92         -0.03     -0.00     -2.92     -2.531       ok
 =======  ============  ========  ========  ========  ===========  ======
 
 1.2.3 PAD0 zapped, VDD grounded
@@ -92,16 +92,16 @@ Zap      Pin peak (V)  Rail (V)  PAD0 (V)  PAD1 (V)  Current (A)  Status
 =======  ============  ========  ========  ========  ===========  ======
 Zap      Pin peak (V)  Rail (V)  PAD0 (V)  PAD1 (V)  Current (A)  Status
 =======  ============  ========  ========  ========  ===========  ======
-+0.5 kV  +1.56         -0.69     +1.43     -0.13     +0.315       ok
-+1 kV    +2.21         -0.69     +2.02     -0.13     +0.630       ok
-+2 kV    +3.50         -0.69     +3.21     -0.13     +1.263       ok
-+3 kV    +4.78         -0.69     +4.40     -0.13     +1.896       ok
-+4 kV    +6.07         -0.69     +5.58     -0.13     +2.527       ok
--0.5 kV  -5.10         +4.36     -1.12     +0.39     -0.315       ok
--1 kV    -5.11         +4.34     -1.38     +0.39     -0.630       ok
--2 kV    -5.12         +4.31     -1.90     +0.39     -1.261       ok
--3 kV    -5.15         +4.28     -2.41     +0.39     -1.890       ok
--4 kV    -6.06         +4.25     -2.91     +0.39     -2.521       ok
++0.5 kV  +1.56         -0.12     +1.44     -0.01     +0.316       ok
++1 kV    +2.21         -0.17     +2.04     -0.02     +0.632       ok
++2 kV    +3.50         -0.27     +3.23     -0.02     +1.264       ok
++3 kV    +4.78         -0.37     +4.41     -0.03     +1.896       ok
++4 kV    +6.07         -0.47     +5.60     -0.04     +2.528       ok
+-0.5 kV  -5.12         +4.35     -1.12     +0.39     -0.315       ok
+-1 kV    -5.14         +4.34     -1.39     +0.39     -0.631       ok
+-2 kV    -5.18         +4.33     -1.90     +0.39     -1.263       ok
+-3 kV    -5.21         +4.33     -2.41     +0.39     -1.897       ok
+-4 kV    -6.11         +4.32     -2.92     +0.39     -2.530       ok
 =======  ============  ========  ========  ========  ===========  ======
 
 1.2.4 PAD1 zapped, VDD grounded
@@ -110,16 +110,16 @@ Zap      Pin peak (V)  Rail (V)  PAD0 (V)  PAD1 (V)  Current (A)  Status
 =======  ============  ========  ========  ========  ===========  ======
 Zap      Pin peak (V)  Rail (V)  PAD0 (V)  PAD1 (V)  Current (A)  Status
 =======  ============  ========  ========  ========  ===========  ======
-+0.5 kV  +1.56         -0.69     -0.13     +1.43     +0.315       ok
-+1 kV    +2.21         -0.69     -0.13     +2.02     +0.630       ok
-+2 kV    +3.50         -0.69     -0.13     +3.21     +1.263       ok
-+3 kV    +4.78         -0.69     -0.13     +4.40     +1.896       ok
-+4 kV    +6.07         -0.69     -0.13     +5.58     +2.527       ok
--0.5 kV  -5.10         +4.36     +0.39     -1.12     -0.315       ok
--1 kV    -5.11         +4.34     +0.39     -1.38     -0.630       ok
--2 kV    -5.12         +4.31     +0.39     -1.90     -1.261       ok
--3 kV    -5.15         +4.28     +0.39     -2.41     -1.890       ok
--4 kV    -6.06         +4.25     +0.39     -2.91     -2.521       ok
++0.5 kV  +1.56         -0.12     -0.01     +1.44     +0.316       ok
++1 kV    +2.21         -0.17     -0.02     +2.04     +0.632       ok
++2 kV    +3.50         -0.27     -0.02     +3.23     +1.264       ok
++3 kV    +4.78         -0.37     -0.03     +4.41     +1.896       ok
++4 kV    +6.07         -0.47     -0.04     +5.60     +2.528       ok
+-0.5 kV  -5.12         +4.35     +0.39     -1.12     -0.315       ok
+-1 kV    -5.14         +4.34     +0.39     -1.39     -0.631       ok
+-2 kV    -5.18         +4.33     +0.39     -1.90     -1.263       ok
+-3 kV    -5.21         +4.33     +0.39     -2.41     -1.897       ok
+-4 kV    -6.11         +4.32     +0.39     -2.92     -2.530       ok
 =======  ============  ========  ========  ========  ===========  ======
 
 1.2.5 PAD0 zapped, PAD1 grounded
@@ -128,16 +128,16 @@ Zap      Pin peak (V)  Rail (V)  PAD0 (V)  PAD1 (V)  Current (A)  Status
 =======  ============  ========  ========  ========  ===========  ======
 Zap      Pin peak (V)  Rail (V)  PAD0 (V)  PAD1 (V)  Current (A)  Status
 =======  ============  ========  ========  ========  ===========  ======
-+0.5 kV  +5.91         +4.36     +5.17     -1.12     +0.313       ok
-+1 kV    +5.96         +4.34     +5.18     -1.38     +0.629       ok
-+2 kV    +7.67         +4.31     +5.78     -1.90     +1.259       ok
-+3 kV    +9.89         +4.28     +7.49     -2.40     +1.887       ok
-+4 kV    +12.09        +4.25     +9.19     -2.91     +2.518       ok
--0.5 kV  -5.91         +4.36     -1.12     +5.17     -0.313       ok
--1 kV    -5.96         +4.34     -1.38     +5.18     -0.629       ok
--2 kV    -7.67         +4.31     -1.90     +5.78     -1.259       ok
--3 kV    -9.90         +4.28     -2.40     +7.49     -1.887       ok
--4 kV    -12.09        +4.25     -2.91     +9.19     -2.518       ok
++0.5 kV  +5.96         +4.35     +5.19     -1.12     +0.314       ok
++1 kV    +6.02         +4.34     +5.22     -1.38     +0.629       ok
++2 kV    +7.72         +4.33     +5.82     -1.90     +1.261       ok
++3 kV    +9.95         +4.33     +7.55     -2.41     +1.894       ok
++4 kV    +12.15        +4.32     +9.25     -2.91     +2.526       ok
+-0.5 kV  -5.96         +4.35     -1.12     +5.19     -0.314       ok
+-1 kV    -6.02         +4.34     -1.38     +5.22     -0.630       ok
+-2 kV    -7.71         +4.33     -1.90     +5.82     -1.261       ok
+-3 kV    -9.95         +4.33     -2.41     +7.55     -1.894       ok
+-4 kV    -12.15        +4.32     -2.91     +9.25     -2.526       ok
 =======  ============  ========  ========  ========  ===========  ======
 
 1.2.6 VDD zapped, VSS grounded
@@ -146,14 +146,14 @@ Zap      Pin peak (V)  Rail (V)  PAD0 (V)  PAD1 (V)  Current (A)  Status
 =======  ============  ========  ========  ========  ===========  ======
 Zap      Pin peak (V)  Rail (V)  PAD0 (V)  PAD1 (V)  Current (A)  Status
 =======  ============  ========  ========  ========  ===========  ======
-+0.5 kV  +4.36         +4.36     +0.39     +0.39     +0.315       ok
-+1 kV    +4.34         +4.34     +0.39     +0.39     +0.631       ok
-+2 kV    +4.31         +4.31     +0.39     +0.39     +1.262       ok
-+3 kV    +4.28         +4.28     +0.39     +0.39     +1.891       ok
-+4 kV    +4.25         +4.25     +0.39     +0.39     +2.524       ok
++0.5 kV  +4.35         +4.35     +0.39     +0.39     +0.316       ok
++1 kV    +4.34         +4.34     +0.39     +0.39     +0.632       ok
++2 kV    +4.33         +4.33     +0.39     +0.39     +1.265       ok
++3 kV    +4.33         +4.33     +0.39     +0.39     +1.897       ok
++4 kV    +4.32         +4.32     +0.39     +0.39     +2.531       ok
 -0.5 kV  -1.13         -1.13     -0.46     -0.46     -0.316       ok
--1 kV    -1.39         -1.39     -0.66     -0.66     -0.633       ok
--2 kV    -1.82         -1.82     -0.85     -0.85     -1.264       ok
+-1 kV    -1.39         -1.39     -0.66     -0.66     -0.632       ok
+-2 kV    -1.82         -1.82     -0.85     -0.85     -1.265       ok
 -3 kV    -2.17         -2.17     -0.97     -0.97     -1.898       ok
 -4 kV    -2.50         -2.50     -1.07     -1.07     -2.531       ok
 =======  ============  ========  ========  ========  ===========  ======
@@ -166,8 +166,8 @@ positive zap PAD0's junction to VDD, the clamp from VDD to VSS and PAD1's
 junction from VSS, and the other two junctions for a negative one. The
 plan puts this path at about 7 V in all. No row of the specification
 limits it, and the datasheet states the model's figure, the pin peak of
-table 1.2.5: +7.67 V at +2 kV, +12.09 V at +4 kV, -7.67 V at -2 kV and
--12.09 V at -4 kV (model, ``model/defaults.inc``).
+table 1.2.5: +7.72 V at +2 kV, +12.15 V at +4 kV, -7.71 V at -2 kV and
+-12.15 V at -4 kV (model, ``model/defaults.inc``).
 
 1.4 Failures
 ------------
