@@ -6,11 +6,10 @@ nicrail behavioural model: TLP I-V
 =====================================
 
 Every figure in this section comes from the behavioural model,
-model/nicrail.va (sha256 7cf1b1442b1b), model/nicrail_model.sp (sha256
-13584c8bed29), with the parameter file ``model/defaults.inc`` (sha256
-97e70caf7ba0), unless it is named as extracted. The run that wrote this
-section was made at revision 1d289d7 (work tree with uncommitted changes)
-by
+model/nicrail.va (sha256 a77c77257b55), model/nicrail_model.sp (sha256
+4ea5c3927e74), with the parameter file ``model/defaults.inc`` (sha256
+d5084d26477e), unless it is named as extracted. The run that wrote this
+section was made at revision c0f04a2 by
 
     make tlp MODEL_PARAMS=model/defaults.inc
 
@@ -67,22 +66,22 @@ measured, in volts and amperes, from the model with
 =========  ======  ======  ======
 Level (A)  V (V)   I (A)   Status
 =========  ======  ======  ======
-0.1        +1.928  +0.061  ok
-0.2        +2.281  +0.154  ok
-0.3        +2.597  +0.248  ok
-0.4        +2.897  +0.342  ok
-0.5        +3.189  +0.436  ok
-0.6        +3.475  +0.530  ok
-0.8        +4.034  +0.719  ok
-1          +4.584  +0.908  ok
-1.25       +5.262  +1.145  ok
-1.5        +5.933  +1.381  ok
-1.75       +6.598  +1.618  ok
-2          +7.259  +1.855  ok
-2.25       +7.916  +2.092  ok
-2.5        +8.570  +2.329  ok
-2.75       +9.220  +2.566  ok
-3          +9.867  +2.803  ok
+0.1        +1.941  +0.061  ok
+0.2        +2.294  +0.154  ok
+0.3        +2.610  +0.248  ok
+0.4        +2.910  +0.342  ok
+0.5        +3.201  +0.436  ok
+0.6        +3.487  +0.530  ok
+0.8        +4.046  +0.719  ok
+1          +4.595  +0.908  ok
+1.25       +5.273  +1.145  ok
+1.5        +5.944  +1.381  ok
+1.75       +6.609  +1.618  ok
+2          +7.270  +1.855  ok
+2.25       +7.927  +2.091  ok
+2.5        +8.581  +2.328  ok
+2.75       +9.233  +2.565  ok
+3          +9.883  +2.802  ok
 =========  ======  ======  ======
 
 1.3.2 PAD0 to VSS, negative
@@ -139,22 +138,22 @@ Level (A)  V (V)   I (A)   Status
 =========  ======  ======  ======
 Level (A)  V (V)   I (A)   Status
 =========  ======  ======  ======
-0.1        -1.799  -0.064  ok
-0.2        -2.044  -0.159  ok
-0.3        -2.250  -0.255  ok
-0.4        -2.440  -0.351  ok
-0.5        -2.621  -0.448  ok
-0.6        -2.796  -0.544  ok
-0.8        -3.134  -0.737  ok
-1          -3.460  -0.931  ok
-1.25       -3.858  -1.173  ok
-1.5        -4.246  -1.415  ok
-1.75       -4.628  -1.657  ok
-2          -5.005  -1.900  ok
-2.25       -5.377  -2.142  ok
-2.5        -5.745  -2.385  ok
-2.75       -6.110  -2.628  ok
-3          -6.470  -2.871  ok
+0.1        -1.812  -0.064  ok
+0.2        -2.057  -0.159  ok
+0.3        -2.263  -0.255  ok
+0.4        -2.453  -0.351  ok
+0.5        -2.634  -0.447  ok
+0.6        -2.809  -0.544  ok
+0.8        -3.146  -0.737  ok
+1          -3.472  -0.931  ok
+1.25       -3.869  -1.173  ok
+1.5        -4.257  -1.415  ok
+1.75       -4.639  -1.657  ok
+2          -5.016  -1.900  ok
+2.25       -5.389  -2.142  ok
+2.5        -5.758  -2.385  ok
+2.75       -6.124  -2.627  ok
+3          -6.488  -2.870  ok
 =========  ======  ======  ======
 
 1.3.5 PAD1 to VSS, positive
@@ -163,22 +162,22 @@ Level (A)  V (V)   I (A)   Status
 =========  ======  ======  ======
 Level (A)  V (V)   I (A)   Status
 =========  ======  ======  ======
-0.1        +1.928  +0.061  ok
-0.2        +2.281  +0.154  ok
-0.3        +2.597  +0.248  ok
-0.4        +2.897  +0.342  ok
-0.5        +3.189  +0.436  ok
-0.6        +3.475  +0.530  ok
-0.8        +4.034  +0.719  ok
-1          +4.584  +0.908  ok
-1.25       +5.262  +1.145  ok
-1.5        +5.933  +1.381  ok
-1.75       +6.598  +1.618  ok
-2          +7.259  +1.855  ok
-2.25       +7.916  +2.092  ok
-2.5        +8.570  +2.329  ok
-2.75       +9.220  +2.566  ok
-3          +9.867  +2.803  ok
+0.1        +1.941  +0.061  ok
+0.2        +2.294  +0.154  ok
+0.3        +2.610  +0.248  ok
+0.4        +2.910  +0.342  ok
+0.5        +3.201  +0.436  ok
+0.6        +3.487  +0.530  ok
+0.8        +4.046  +0.719  ok
+1          +4.595  +0.908  ok
+1.25       +5.273  +1.145  ok
+1.5        +5.944  +1.381  ok
+1.75       +6.609  +1.618  ok
+2          +7.270  +1.855  ok
+2.25       +7.927  +2.091  ok
+2.5        +8.581  +2.328  ok
+2.75       +9.233  +2.565  ok
+3          +9.883  +2.802  ok
 =========  ======  ======  ======
 
 1.3.6 PAD1 to VSS, negative
@@ -235,22 +234,22 @@ Level (A)  V (V)   I (A)   Status
 =========  ======  ======  ======
 Level (A)  V (V)   I (A)   Status
 =========  ======  ======  ======
-0.1        -1.799  -0.064  ok
-0.2        -2.044  -0.159  ok
-0.3        -2.250  -0.255  ok
-0.4        -2.440  -0.351  ok
-0.5        -2.621  -0.448  ok
-0.6        -2.796  -0.544  ok
-0.8        -3.134  -0.737  ok
-1          -3.460  -0.931  ok
-1.25       -3.858  -1.173  ok
-1.5        -4.246  -1.415  ok
-1.75       -4.628  -1.657  ok
-2          -5.005  -1.900  ok
-2.25       -5.377  -2.142  ok
-2.5        -5.745  -2.385  ok
-2.75       -6.110  -2.628  ok
-3          -6.470  -2.871  ok
+0.1        -1.812  -0.064  ok
+0.2        -2.057  -0.159  ok
+0.3        -2.263  -0.255  ok
+0.4        -2.453  -0.351  ok
+0.5        -2.634  -0.447  ok
+0.6        -2.809  -0.544  ok
+0.8        -3.146  -0.737  ok
+1          -3.472  -0.931  ok
+1.25       -3.869  -1.173  ok
+1.5        -4.257  -1.415  ok
+1.75       -4.639  -1.657  ok
+2          -5.016  -1.900  ok
+2.25       -5.389  -2.142  ok
+2.5        -5.758  -2.385  ok
+2.75       -6.124  -2.627  ok
+3          -6.488  -2.870  ok
 =========  ======  ======  ======
 
 1.3.9 VDD to VSS, positive
@@ -259,22 +258,22 @@ Level (A)  V (V)   I (A)   Status
 =========  ======  ======  ======
 Level (A)  V (V)   I (A)   Status
 =========  ======  ======  ======
-0.1        +0.951  +0.081  ok
-0.2        +1.091  +0.178  ok
-0.3        +1.208  +0.276  ok
-0.4        +1.314  +0.374  ok
-0.5        +1.413  +0.472  ok
-0.6        +1.508  +0.570  ok
-0.8        +1.687  +0.766  ok
-1          +1.856  +0.963  ok
-1.25       +2.058  +1.209  ok
-1.5        +2.253  +1.455  ok
-1.75       +2.442  +1.701  ok
-2          +2.627  +1.947  ok
-2.25       +2.807  +2.194  ok
-2.5        +2.984  +2.440  ok
-2.75       +3.156  +2.687  ok
-3          +3.325  +2.933  ok
+0.1        +0.965  +0.081  ok
+0.2        +1.105  +0.178  ok
+0.3        +1.222  +0.276  ok
+0.4        +1.327  +0.373  ok
+0.5        +1.426  +0.471  ok
+0.6        +1.521  +0.570  ok
+0.8        +1.699  +0.766  ok
+1          +1.868  +0.963  ok
+1.25       +2.070  +1.209  ok
+1.5        +2.265  +1.455  ok
+1.75       +2.454  +1.701  ok
+2          +2.638  +1.947  ok
+2.25       +2.819  +2.194  ok
+2.5        +2.997  +2.440  ok
+2.75       +3.171  +2.687  ok
+3          +3.344  +2.933  ok
 =========  ======  ======  ======
 
 1.3.10 VDD to VSS, negative
@@ -283,22 +282,22 @@ Level (A)  V (V)   I (A)   Status
 =========  ======  ======  ======
 Level (A)  V (V)   I (A)   Status
 =========  ======  ======  ======
-0.1        -0.913  -0.082  ok
+0.1        -0.912  -0.082  ok
 0.2        -1.008  -0.180  ok
 0.3        -1.094  -0.278  ok
 0.4        -1.177  -0.376  ok
 0.5        -1.258  -0.475  ok
 0.6        -1.338  -0.573  ok
 0.8        -1.495  -0.770  ok
-1          -1.641  -0.967  ok
+1          -1.640  -0.967  ok
 1.25       -1.794  -1.214  ok
 1.5        -1.933  -1.461  ok
 1.75       -2.068  -1.709  ok
 2          -2.200  -1.956  ok
 2.25       -2.331  -2.203  ok
 2.5        -2.461  -2.451  ok
-2.75       -2.591  -2.698  ok
-3          -2.720  -2.946  ok
+2.75       -2.590  -2.698  ok
+3          -2.719  -2.946  ok
 =========  ======  ======  ======
 
 1.4 Extracted transistors
@@ -309,7 +308,7 @@ cells: benches/tlp.sp, the same pulse, window and stop time on the
 transistor macro of benches/fixture.inc (its kit MIM pad loads and 100 pF
 of core decoupling), simulated by signoff at tt with the configuration's
 spice options, the cells drawn by make layout from
-layout/nicrail_layout.py (sha256 4a284e23590c). Before the runs the script
+layout/nicrail_layout.py (sha256 95f0e38c91fd). Before the runs the script
 checks that benches/tlp.sp still has the pulse and window above. Each
 point ran as
 
@@ -330,11 +329,11 @@ outside the model's curve.
 =========  ======  ======  =======  =======  ======  ======  ======  =================  ============
 Level (A)  Ext. V  Ext. I  Model V  Model I  dV (V)  dV (%)  dI (%)  Model V at ext. I  dV at ext. I
 =========  ======  ======  =======  =======  ======  ======  ======  =================  ============
-0.1        +1.841  +0.063  +1.928   +0.061   +0.087  +4.7    -2.7    +1.934             +0.093
-0.5        +3.108  +0.438  +3.189   +0.436   +0.081  +2.6    -0.4    +3.194             +0.086
-1          +4.504  +0.910  +4.584   +0.908   +0.080  +1.8    -0.2    +4.588             +0.084
-2          +7.200  +1.856  +7.259   +1.855   +0.059  +0.8    -0.1    +7.262             +0.062
-3          +9.858  +2.803  +9.867   +2.803   +0.009  +0.1    +0.0    n/a                n/a
+0.1        +1.841  +0.063  +1.941   +0.061   +0.100  +5.4    -3.2    +1.948             +0.107
+0.5        +3.106  +0.438  +3.201   +0.436   +0.095  +3.1    -0.4    +3.207             +0.101
+1          +4.503  +0.910  +4.595   +0.908   +0.093  +2.1    -0.2    +4.601             +0.098
+2          +7.200  +1.856  +7.270   +1.855   +0.070  +1.0    -0.1    +7.274             +0.074
+3          +9.858  +2.803  +9.883   +2.802   +0.025  +0.3    +0.0    n/a                n/a
 =========  ======  ======  =======  =======  ======  ======  ======  =================  ============
 
 1.5 Figure
