@@ -300,3 +300,60 @@ point in 20 ns steps                  0.001 deg, but the operating point then mo
                                       step, and ngspice's own fallback had failed at 100 ns
                                       steps.
 ====================================  ==========================================================
+
+8. Time of each bench and corner in a macro sign-off
+====================================================
+
+The rows of the hold phase added own rows on mismatch samples (step at
+slow_cold and slow_hot, start-up at slow_cold), the holding_resistive
+testbench and a zap run to 5 us, so the counts of section 5 no longer
+hold. The table gives the time of each run of ``signoff run
+signoff/nicrail.toml`` at revision a473562 on the extracted cells, taken
+from the time stamps of its run folders: from the command line that
+signoff writes before a run to the end of the run's log. Each run is one
+ngspice thread, and signoff ran 8 at once on the 8 cores, with two
+simulations of other work on the machine for part of the run, so these
+are wall times under load and not CPU times. A run at a corner with
+several ``at`` points is given as the mean of one run, and so are the
+samples.
+
+================= ==== === ========= ======== ======== ============================= =====
+Bench             Runs tt  slow_cold slow_hot fast_hot Samples, one run              Sum
+                       (s) (s)       (s)      (s)      (s)                           (s)
+================= ==== === ========= ======== ======== ============================= =====
+step              64   85  81        57       63       81 (slow_cold), 71 (slow_hot) 4850
+zap               72   43  44        44       58       52 (tt), 55 (slow_cold)       3786
+stability         12   172 199       156      156                                    2046
+holding           4    478 737       338      307                                    1861
+startup           34   22  26        21       19       51 (slow_cold)                1630
+zap_pairs         12   139 147       123      119                                    1585
+model_check       4    386 386       371      375                                    1518
+holding_resistive 4    286 310       220      233                                    1049
+bounce            4    257 267       224      217                                    965
+hold              34   17  21        15       13       20 (tt)                       675
+thd               8    77  55        58       65                                     511
+zap4k             4    93  79        86       83                                     340
+ramp              4    43  57        48       42                                     191
+leakage           4    17  10        6        18                                     51
+hold_settle       4    10  12        13       10                                     44
+standby           1    26                                                            26
+total             269                                                                21131
+================= ==== === ========= ======== ======== ============================= =====
+
+The spec check of the run took 2824 s, and the whole run 47.9 min. The
+step mismatch samples alone take a quarter of the time, and the zap and
+its samples a sixth. On 8 cores the runs need at least 21131 / 8 =
+2641 s at this load, which with the builds, the tests and the cell
+configurations leaves .ci/run over its 30 min aim. The start-up samples
+that limit-cycle take longer than those that settle.
+
+Two further changes were tried for the new rows and left out:
+
+- step with its stiff and limited macros in two runs at tt: 19.8 and
+  20.6 s of analysis with 1674 and 1685 iterations, against 44.5 s and
+  2251 iterations for both in one run, so with the netlist read twice
+  the pair costs about the same (51 s against 52 s);
+- the start-up deck with a largest step of 50 ns in place of 200 ns, on
+  slow_cold sample 28, which then ran to the end inside its limit cycle
+  instead of stopping at 16.4 us; it was not kept, because the cycle is
+  a fault of the circuit, which the row must show.

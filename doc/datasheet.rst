@@ -82,11 +82,12 @@ hold block discharges the gate.
 A positive zap from a pad to VSS forward-biases the PMOS drain junction
 into VDD. The rail rises, the Miller capacitance lifts GATE, and the
 trigger holds GATE at the rail for about 100 ns while the clamp carries
-the HBM current (1.33 A peak at 2 kV, decaying with 150 ns). A
-current-limited release sink then lets the gate fall, so the rail climbs
-at 8 to 10 V/us to the hold level. There the release flag turns the sink
-off, and the hold loop keeps the rail near its level until the discharge
-has gone. A negative zap from a pad to VSS uses the NMOS junction alone,
+the HBM current (1.33 A peak at 2 kV, decaying with 150 ns). The release
+sink, limited to 0.18 mA, then lets the gate fall, and the rail climbs
+to the hold level. From there the hold loop throttles the clamp as one
+continuous proportional loop until the discharge has gone: its sink and
+source act at all times and grow exponentially with the error, and the
+HOLD flag only turns the release sink off above the trip. A negative zap from a pad to VSS uses the NMOS junction alone,
 and a positive zap from a pad to VDD the PMOS junction alone. A negative
 zap from a pad to VDD lifts VDD above VSS through the NMOS junction and
 the clamp.
@@ -194,32 +195,32 @@ top-level netlist, and each cell configuration judges one cell alone.
      - Netlist
    * - R1
      - ``signoff run signoff/nicrail.toml``
-     - 7b20db4
-     - extracted layout of the four cells
+     - a473562
+     - extracted layout of the four cells, and the
+       model fitted on it (model_check)
    * - R2
      - ``signoff run signoff/nicrail_CELL.toml``, one for each cell
-     - circuits of 7b20db4
+     - a473562
      - extracted layout of that cell
    * - R3
      - ``make plots`` (doc/plots.py)
-     - the revision that adds this datasheet
+     - circuits of a473562
      - extracted layout, and the schematic where named
    * - R4
-     - ``signoff sim signoff/nicrail.toml model_check --corner
-       tt,slow_cold,slow_hot,fast_hot``
-     - the revision that adds this datasheet
-     - model fitted on the extracted layout, against the extracted layout
+     - ``signoff sim signoff/nicrail.toml startup --schematic --corner
+       slow_cold --samples 30 -j 2``
+     - a473562
+     - schematic
    * - R5
      - ``make sweeps``
-     - 1d289d7
-     - model, parameters of R4 at tt (model/defaults.inc)
+     - c0f04a2
+     - model, parameters fitted at tt (model/defaults.inc)
    * - R6
      - ``make tlp``
-     - 1d289d7
+     - 30b7a71
      - model as in R5, and five points on the extracted layout
 
-The circuits have not changed since 7b20db4 apart from comments, and the
-layout script draws the same cells. R3 makes the ``signoff sim`` runs below, each into a folder of its own::
+R3 makes the ``signoff sim`` runs below, each into a folder of its own::
 
     signoff sim signoff/nicrail.toml pad_cap --corner tt --samples 0 -j 2 --out build/ds/pad_cap_schematic --schematic
     signoff sim signoff/nicrail.toml pad_cap --corner tt --samples 0 -j 2 --out build/ds/pad_cap_layout
@@ -228,6 +229,11 @@ layout script draws the same cells. R3 makes the ``signoff sim`` runs below, eac
     signoff sim signoff/nicrail.toml zap --corner tt --samples 0 -j 2 --out build/ds/zap_tt
     signoff sim signoff/nicrail.toml zap --corner slow_cold --samples 0 -j 2 --out build/ds/zap_slow_cold
     signoff sim signoff/nicrail.toml thd --corner tt --samples 0 -j 2 --out build/ds/thd_tt
+
+R1 took 47.9 min on 8 cores, with two other simulations on the machine
+for part of it, and its last line was SIGNOFF FAIL, because its new
+start-up rows were not yet in signoff/pending. Every failed row of R1 is
+listed there now.
 
 5.2 Corners
 -----------
@@ -271,9 +277,9 @@ The table gives each row of R1 at each corner, from the extracted
 layout. Where a row covers several cases (pad zaps, currents, core
 decoupling or supplies), the worst of them is given. The limits are
 those of the specification and of the nicrail architecture plan
-(sections 7 and 8), and a stretch row gates nothing.
+(sections 7 to 9), and a stretch row gates nothing.
 
-.. list-table:: Extracted layout, run R1 (revision 7b20db4)
+.. list-table:: Extracted layout, run R1 (revision a473562)
    :header-rows: 1
    :widths: 34 12 9 9 9 9 10
 
@@ -289,42 +295,42 @@ those of the specification and of the nicrail architecture plan
      - 5.50
      - 5.61
      - 5.54
-     - 5.35
+     - 5.38
      - met
    * - Same, core decoupling 0 and 1 nF (V)
      - < 6.0
      - 5.50
      - 5.61
      - 5.54
-     - 5.35
+     - 5.41
      - met
    * - Rail peak, positive 2 kV to VSS (V)
      - < 5.0
      - 4.47
-     - 4.66
-     - 4.34
-     - 4.52
+     - 4.58
+     - 4.37
+     - 4.60
      - met
    * - Same, core decoupling 0 and 1 nF (V)
      - < 5.0
-     - 4.49
-     - 4.67
-     - 4.36
-     - 4.53
+     - 4.47
+     - 4.65
+     - 4.44
+     - 4.65
      - met
    * - Pad peak, positive 2 kV to VSS (V)
      - < 6.0
      - 5.50
      - 5.61
      - 5.54
-     - 5.35
+     - 5.38
      - met
    * - Same, core decoupling 0 and 1 nF (V)
      - < 6.0
      - 5.50
      - 5.61
      - 5.54
-     - 5.35
+     - 5.41
      - met
    * - Clamp gate rebounds, positive 2 kV
      - 0
@@ -336,108 +342,146 @@ those of the specification and of the nicrail architecture plan
    * - Hold-phase rail peak, after 50 ns (V)
      - < 4.6
      - 4.47
-     - 4.66
-     - 4.34
-     - 4.52
-     - missed at slow_cold
+     - 4.58
+     - 4.37
+     - 4.6015
+     - missed at fast_hot
    * - Same, core decoupling 0 and 1 nF (V)
      - < 4.6
-     - 4.49
-     - 4.67
-     - 4.36
-     - 4.53
+     - 4.47
+     - 4.65
+     - 4.44
+     - 4.65
      - missed at slow_cold
+       and fast_hot
+   * - Hold window, from the entry after 50 ns
+       to 5 us (V)
+     - 3.8 to 4.6
+     - 3.81 to
+       4.47
+     - 3.81 to
+       4.58
+     - 3.81 to
+       4.37
+     - 3.82 to
+       4.6014
+     - missed at fast_hot
+   * - Same, core decoupling 0 and 1 nF (V)
+     - 3.8 to 4.6
+     - 3.80 to
+       4.47
+     - 3.80 to
+       4.65
+     - 3.81 to
+       4.44
+     - 3.81 to
+       4.65
+     - missed at slow_cold
+       and fast_hot
    * - Hold-phase ring (V)
      - < 0.15
-     - 0.012
-     - 0.000
-     - 0.003
-     - 0.012
+     - 0
+     - 0
+     - 0
+     - 0
      - met
    * - Rail peak, positive 4 kV to VSS (V)
      - < 5.5 (stretch)
-     - 4.37
-     - 4.58
-     - 4.32
-     - 4.51
+     - 4.53
+     - 4.50
+     - 4.35
+     - 4.60
      - met
    * - Rail at 1 mA DC clamp current (V)
      - 3.8 to 4.6
-     - 4.15
-     - 4.06
-     - 4.23
-     - 4.26
+     - 4.19
+     - 4.09
+     - 4.28
+     - 4.33
      - met
-   * - Rail after a fired clamp, lowest of 100 uA to 1 A (V)
+   * - Rail after a fired clamp, lowest of
+       100 uA to 1 A (V)
      - > 3.8
-     - 4.14
+     - 4.13
      - 4.03
-     - 4.22
-     - 4.25
+     - 4.28
+     - 4.32
      - met
    * - Rail after a fired clamp at 1 A (V)
      - < 5.0
-     - 4.24
-     - 4.16
-     - 4.38
-     - 4.38
+     - 4.20
+     - 4.39
+     - 4.31
+     - 4.35
+     - met
+   * - Ripple of a rail fed through a resistor
+       from 24 V, 1, 2 and 10 mA (mV)
+     - < 10
+     - 0
+     - 0.002
+     - 0.001
+     - 0
      - met
    * - Hold loop phase margin, 1 mA to 1 A (deg)
      - > 60
      - 103.8
      - 102.4
      - 102.8
-     - 105.6
+     - 105.8
      - met
    * - Same, core decoupling 0 and 1 nF (deg)
      - > 60
-     - 92.1
-     - 88.4
-     - 92.7
-     - 97.8
+     - 91.2
+     - 86.0
+     - 91.5
+     - 75.3
      - met
    * - Start-up hold level, slow 1 mA ramp (V)
      - 3.8 to 4.6
-     - 4.15
-     - 4.06
-     - 4.23
-     - 4.26
+     - 4.19
+     - 4.09
+     - 4.28
+     - 4.33
      - met
    * - Start-up rail peak (V)
      - < 5.0
-     - 4.59
-     - 4.64
-     - 4.50
-     - 4.58
-     - met
-   * - Supply current from 1 us after a 1 us ramp to 3.6 V (uA)
+     - 4.97
+     - 5.02
+     - 4.89
+     - 4.95
+     - missed at slow_cold
+   * - Supply current from 1 us after a 1 us
+       ramp to 3.6 V (uA)
      - < 20
-     - 2.8
-     - 1.9
-     - 3.2
-     - 6.7
+     - 3.9
+     - 2.3
+     - 4.2
+     - 8.8
      - met
-   * - Supply current from 1 us after a 2 V, 2 ns VSS bounce (uA)
+   * - Supply current from 1 us after a 2 V,
+       2 ns VSS bounce (uA)
      - < 20
-     - 2.8
-     - 1.9
-     - 3.2
-     - 6.8
+     - 4.2
+     - 3.0
+     - 4.5
+     - 8.9
      - met
-   * - Supply current from 1 us after a 20 ns step to 3.6 V, stiff and
-       100 mA limited (uA)
+   * - Supply current from 1 us after a 20 ns
+       step to 3.6 V, stiff and 100 mA limited
+       (uA)
      - < 20
-     - 5.9
-     - 16.3
-     - 12.3
-     - 7.9
+     - 4.1
+     - 10.1
+     - 7.0
+     - 8.7
      - met
-   * - Detector settling, rail step to 4.5 V (ns)
+   * - Detector settling, rail step to 4.5 V
+       (ns)
      - < 30
-     - 63.92
-     - 76.28
-     - 81.35
-     - 80.42
+     - 115.3
+     - 129.9
+     - 143.0
+     - 136.9
      - missed
    * - THD at the pad, VDD 3.0 and 3.6 V (dBc)
      - < -72
@@ -453,7 +497,8 @@ those of the specification and of the nicrail architecture plan
      - -75.2
      - -75.9
      - missed
-   * - Pad leakage, 0.2 V to VDD - 0.2 V at 125 C (nA)
+   * - Pad leakage, 0.2 V to VDD - 0.2 V at
+       125 C (nA)
      - < 50
      - 13.6
      - 10.7
@@ -462,10 +507,10 @@ those of the specification and of the nicrail architecture plan
      - met
    * - Standby supply current, 3.3 V, 27 C (uA)
      - < 4
-     - 2.51
-     -
-     -
-     -
+     - 3.67
+     - 
+     - 
+     - 
      - met
 
 The leakage row runs every corner at 125 C with the corner's own devices
@@ -473,12 +518,16 @@ and supply, and the standby row runs at tt only. The ramp, bounce and
 step rows measure the whole supply current, which bounds the clamp
 current from above. The hold-phase peak is the rail peak at every
 corner, because the rail stays near 2.2 V in the first 50 ns of the
-discharge (2.24 V at tt and 2.28 V at slow_cold in R3).
+discharge (2.24 V at tt and 2.28 V at slow_cold). The hold window is
+read from the rail's first entry into 3.8 to 4.6 V after 50 ns, so its
+low side is that entry. The lowest rail after it is 3.93 V at fast_hot,
+3.96 V at slow_hot, 4.06 V at tt and 4.10 V at slow_cold, each at the
+end of the 5 us run.
 
 The four pad zaps of R1 give the pad peaks below, taken against the
 grounded pin, with 100 pF of core decoupling.
 
-.. list-table:: Extracted layout, run R1 (revision 7b20db4)
+.. list-table:: Extracted layout, run R1 (revision a473562)
    :header-rows: 1
    :widths: 30 12 12 12 12
 
@@ -491,7 +540,7 @@ grounded pin, with 100 pF of core decoupling.
      - 5.50
      - 5.61
      - 5.54
-     - 5.35
+     - 5.38
    * - Negative, PAD0 to VSS (V)
      - 1.90
      - 1.97
@@ -503,20 +552,56 @@ grounded pin, with 100 pF of core decoupling.
      - 3.35
      - 3.35
    * - Negative, PAD0 to VDD (V)
+     - 5.27
+     - 5.49
+     - 5.01
      - 5.30
-     - 5.56
-     - 4.96
-     - 5.19
 
-5.4 Mismatch
+5.4 Rail at which the clamp first acts
+--------------------------------------
+
+From standby, on the slow 1 mA start-up ramp, the clamp first acts only
+after the rail has passed its hold level by 0.6 to 0.9 V, and the
+start-up rail peak gives that level. The table gives it at every corner
+and over 30 mismatch samples at slow_cold, its worst corner. On the
+extracted layout three of the samples limit-cycle between about 3.5 V
+and 5.4 V, and a fourth run stops inside the cycle. The schematic does
+not show the cycle (section 6).
+
+.. list-table:: Start-up rail peak
+   :header-rows: 1
+   :widths: 24 9 9 9 9 40
+
+   * - Netlist and run
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - 30 samples at slow_cold
+   * - Extracted layout, R1
+     - 4.97 V
+     - 5.02 V
+     - 4.89 V
+     - 4.95 V
+     - 4.80 to 5.41 V, mean 5.06 V, sigma 0.149 V
+       (29 runs); 3 samples limit-cycle
+   * - Schematic, R4
+     - 
+     - 4.85 V
+     - 
+     - 
+     - 4.60 to 5.06 V, sigma 0.088 V, mean plus
+       3 sigma 5.11 V, no cycle
+
+5.5 Mismatch
 ------------
 
 The mismatch rows of R1 run 30 fixed-seed samples on the extracted
 layout and give the figures below.
 
-.. list-table:: Extracted layout, run R1 (revision 7b20db4)
+.. list-table:: Extracted layout, run R1 (revision a473562)
    :header-rows: 1
-   :widths: 34 12 32 22
+   :widths: 30 10 38 22
 
    * - Figure
      - Corner
@@ -524,33 +609,68 @@ layout and give the figures below.
      - Limit
    * - Rail at 1 mA DC clamp current
      - tt
-     - 3.98 to 4.36 V
+     - 3.91 to 4.57 V, mean 4.18 V, sigma
+       0.146 V
      - 3.8 to 4.6 V, every sample
    * - Rail peak, positive 2 kV to VSS
      - tt
-     - 4.36 to 4.60 V
+     - 4.24 to 4.93 V, mean 4.47 V, sigma
+       0.155 V
      - < 5.0 V, every sample
    * - Rail peak, positive 2 kV to VSS
      - slow_cold
-     - 4.60 to 4.74 V, mean 4.66 V, sigma 40 mV, mean plus 3 sigma 4.78 V
+     - 4.48 to 4.94 V, mean 4.60 V, sigma
+       0.089 V, mean plus 3 sigma 4.86 V
      - < 5.0 V, mean plus 3 sigma
    * - Pad peak, positive 2 kV to VSS
      - slow_cold
-     - 5.61 to 5.67 V, sigma 17 mV, mean plus 3 sigma 5.67 V
+     - 5.61 to 5.83 V, sigma 0.043 V, mean plus
+       3 sigma 5.75 V
      - < 6.0 V, mean plus 3 sigma
-   * - Hold-phase ring
+   * - Hold window, positive 2 kV
      - tt
-     - 0.011 to 0.013 V
-     - < 0.15 V, every sample
-   * - Hold-phase ring
+     - 3.749 to 4.932 V, 6 samples outside
+     - 3.8 to 4.6 V, every sample
+   * - Hold window, positive 2 kV
      - slow_cold
-     - 0 to 0.0003 V
+     - 3.735 to 4.940 V, 9 samples outside
+     - 3.8 to 4.6 V, every sample
+   * - Hold-phase ring
+     - tt and
+       slow_cold
+     - 0
      - < 0.15 V, every sample
+   * - Supply current after a 20 ns step
+     - slow_cold
+     - 2.6 to 12.4 uA, mean 6.5 uA, sigma
+       3.95 uA
+     - < 20 uA, every sample
+   * - Supply current after a 20 ns step
+     - slow_hot
+     - 5.3 to 7.4 uA, sigma 0.76 uA
+     - < 20 uA, every sample
+   * - Start-up rail peak
+     - slow_cold
+     - 4.80 to 5.41 V over the 29 runs that
+       end, mean 5.06 V, sigma 0.149 V, mean
+       plus 3 sigma 5.51 V; sample 28 stops
+     - < 5.0 V, mean plus 3 sigma
+   * - Start-up hold level
+     - slow_cold
+     - 3.82 to 4.47 V on 26 samples; samples 1,
+       8 and 10 swing and read 0 V; sample 28
+       stops
+     - 3.8 to 4.6 V, every sample
 
-Every mismatch row is met. The slow_cold rail peak sits 8.7 sigma under
-its 5.0 V limit.
+The rail at 1 mA holds its limits by 2.9 sigma above and 2.6 sigma
+below its mean, and the 2 kV rail peak at tt by 3.4 sigma. The step
+current at slow_cold holds 20 uA by 3.4 sigma. In a run outside the
+sign-off, with a scratch copy of the configuration that adds a mismatch
+row for the standby testbench (30 samples at tt, revision a473562), the
+standby current read 3.49 to 3.99 uA, mean 3.67 uA and sigma 0.129 uA,
+2.5 sigma under its 4 uA limit.
 
-5.5 Behavioural model
+5.6 Behavioural model
 ---------------------
 
 The Verilog-A model (model/nicrail.va) takes its parameters at each
@@ -560,7 +680,7 @@ specification limits the rail peak error to 10%, and two own rows hold the
 rail peak of the first 50 ns and the pad peak to 10% too. doc/model.rst
 describes the model, the fit and the check.
 
-.. list-table:: Model against extracted layout, run R4
+.. list-table:: Model against extracted layout, run R1
    :header-rows: 1
    :widths: 34 12 12 12 12
 
@@ -570,36 +690,36 @@ describes the model, the fit and the check.
      - slow_hot
      - fast_hot
    * - Rail peak (V)
-     - 4.31 / 4.47
-     - 4.36 / 4.66
-     - 4.33 / 4.34
-     - 4.45 / 4.52
+     - 4.34 / 4.47
+     - 4.60 / 4.58
+     - 4.24 / 4.37
+     - 4.43 / 4.60
    * - Rail peak error, < 10%
+     - 2.9%
+     - 0.4%
+     - 2.9%
      - 3.6%
-     - 6.4%
-     - 0.2%
-     - 1.4%
    * - First 50 ns rail peak error, < 10%
-     - 4.9%
-     - 3.5%
-     - 5.8%
-     - 5.4%
+     - 6.1%
+     - 4.5%
+     - 6.4%
+     - 7.7%
    * - Pad peak error, < 10%
-     - 5.1%
-     - 4.3%
-     - 5.9%
-     - 5.7%
+     - 6.0%
+     - 5.0%
+     - 6.5%
+     - 6.6%
 
-5.6 Zaps over every pin pair
+5.7 Zaps over every pin pair
 ----------------------------
 
-The pin-pair zaps run on the model alone (R5), with the tt parameters of
-R4, 100 pF of core decoupling and 2 pF on each pad, every pin that is not
+The pin-pair zaps run on the model alone (R5), with the parameters fitted
+at tt (model/defaults.inc), 100 pF of core decoupling and 2 pF on each pad, every pin that is not
 zapped floating. The table gives the zapped pin's peak against the
 grounded pin at 2 and 4 kV. doc/sweeps.rst gives every level from 0.5
 to 4 kV with the rail and pad peaks. No row of the specification limits
 the pairs that the sign-off does not zap. The PAD0 to PAD1 zap passes
-both steering junctions and the clamp and reaches 7.67 V at 2 kV.
+both steering junctions and the clamp and reaches 7.72 V at 2 kV.
 
 .. list-table:: Model, run R5
    :header-rows: 1
@@ -611,24 +731,24 @@ both steering junctions and the clamp and reaches 7.67 V at 2 kV.
      - +4 kV
      - -4 kV
    * - PAD0 to VSS (V)
-     - 5.78
+     - 5.83
      - -1.90
-     - 9.19
+     - 9.25
      - -2.92
    * - PAD0 to VDD (V)
      - 3.50
-     - -5.12
+     - -5.18
      - 6.07
-     - -6.06
+     - -6.11
    * - PAD0 to PAD1 (V)
-     - 7.67
-     - -7.67
-     - 12.09
-     - -12.09
+     - 7.72
+     - -7.71
+     - 12.15
+     - -12.15
    * - VDD to VSS (V)
-     - 4.31
+     - 4.33
      - -1.82
-     - 4.25
+     - 4.32
      - -2.50
 
 PAD1 gives the same figures as PAD0. The compact models have no snapback
@@ -639,27 +759,33 @@ clamp path alone and say nothing of the devices' ratings.
 =============
 
 The rows below stand open in signoff/pending, with the figures of R1
-unless another run is named.
+unless another run is named. The notes in doc/failures give the causes
+and the recorded attempts.
 
-- The hold-phase rail peak is 4.66 V at slow_cold, over its 4.6 V limit,
-  and 4.34 to 4.52 V at the other corners. With no core decoupling it is
-  4.67 V, and with 1 nF 4.66 V. Eight attempts are recorded. The best
-  figure that keeps the step release within its limit across mismatch is
-  this one. Fast divider ratios of 0.29 and 0.30 reach 4.55 and 4.47 V,
-  but let the limited step hold 102 and 2212 uA on mismatch samples at
-  slow_hot. The trip inputs cross near the hold level on the release of
-  the zap, and the release flag's delay of about 80 ns sets the rest.
-- The release flag rises 64 to 81 ns after a rail step to 4.5 V from
-  standby bias, over the 30 ns limit at every corner. This is slower than
-  the 31 to 55 ns measured before the rail-slope boost moved to its own
-  0.66 pF node and the flag got its hysteresis. Six earlier attempts are
-  recorded, and each of them lost the bounce release, the hold level or
-  the step release.
+- The hold-phase rail peak climbs a second time near 0.8 us, when the
+  end of the rail-slope boost pushes the gate charge of the input pair
+  into A more than into B. It reads 4.6015 V at fast_hot, 1.5 mV over
+  its 4.6 V limit, and 4.65 V with 1 nF at fast_hot and slow_cold. The
+  hold window misses for the same reason.
+- Across mismatch, 15 of the 60 zaps at tt and slow_cold leave the hold
+  window (3.735 to 4.940 V), because the hold level spreads with a sigma
+  of 0.146 V at tt.
+- The start-up rail peak reaches 5.02 V at slow_cold, and 4.80 to
+  5.41 V over the samples there. Three samples limit-cycle through the
+  release flag with a period of about 3.7 us, and the run of a fourth
+  stops inside the cycle. The schematic shows no cycle.
+- The release sink is still switched by the HOLD flag, which comes from
+  the trip detector, and is not faded by a level of its own. The gate
+  falls at 0.25 to 0.3 V/us with the rail 0.1 V under its hold level
+  (tt, schematic), short of the 0.6 V/us of the plan.
+- The release flag rises 115 to 143 ns after a rail step to 4.5 V from
+  standby bias, over the 30 ns limit at every corner.
 - The THD stretch row is missed. The extracted layout gives -75.2 dBc at
   slow_hot and 3.6 V against -80 dBc, where the schematic read -80.0 dBc
-  in the CI run of revision 725f5a8, which added the gate bleed. The -72 dBc row is met at every corner. No
-  attempt aimed at the stretch row is recorded, because the extracted
-  figure rests on the junction areas of the next item.
+  in the CI run of revision 725f5a8, which added the gate bleed. The
+  -72 dBc row is met at every corner. No attempt aimed at the stretch
+  row is recorded, because the extracted figure rests on the junction
+  areas of the next item.
 - The sign-off extraction gives wrong junction areas in the steering
   cell, which is a fault of the tool. Its netlist gives the first NMOS
   finger the diffusion area and perimeter of the whole pad net (as = 3n,
@@ -669,18 +795,11 @@ unless another run is named.
   drawn area and 2.2 times the drawn perimeter. The schematic, with the
   kit's computed areas on every finger, stands in for the pad capacitance
   and the THD.
-- After the hold-phase peak the rail of the 2 kV zap sags under its hold
-  level while the discharge dies out, to 3.60 V at tt by 2.2 us and
-  3.75 V at slow_cold by 3 us. The detector reads below the trip, but at
-  standby bias the proportional sink lowers the gate at about 0.2 V/us,
-  and HOLD, with its hysteresis, falls only near 2.1 us. No row limits
-  this, and no attempt aimed at it is recorded.
-- On the extracted cells some testbenches take longer than the 60 s
-  budget of one deck on one thread: thd up to 358 s, holding 329 s,
-  bounce 223 s, stability 209 s and hold_settle 117 s. zap_pairs takes
-  126 s, within its 4 minutes, and the whole of R1 took 29.8 min on 8
-  cores, at the 30 min aim. The model_check testbench, added since R1,
-  runs six decks in about 7 minutes a corner (R4).
+- Some testbenches take longer than the 60 s budget of one deck on one
+  thread. In R1 one run of holding took up to 737 s, model_check 386 s,
+  bounce 267 s and stability 199 s, and the 269 runs took 21131 s in
+  all. The last CI run before R1 took 41.5 min on 8 cores, over the
+  30 min aim. doc/cpu_time.rst gives the time of each testbench.
 
 7. Curves
 =========
@@ -691,20 +810,22 @@ unless another run is named.
 The waveforms below are from the zap testbench on the extracted layout
 in R3: a positive 2 kV HBM zap from PAD0 to VSS, with 100 pF of core
 decoupling and PAD1 and VDD left floating. The left half shows the first
-60 ns and the right half the whole 3 us run. The dotted line is the
-6.0 V pad limit and the dashed line the 5.0 V rail limit.
+60 ns and the right half the whole 5 us run. On the left the dotted line
+is the 6.0 V pad limit and the dashed line the 5.0 V rail limit, and on
+the right the dotted lines bound the 3.8 to 4.6 V hold window.
 
 .. figure:: zap_tt.png
 
    Zap at tt, extracted layout (R3). The run printed a rail peak of
-   4.47 V, 2.24 V within the first 50 ns, and a pad peak of 5.50 V.
+   4.47 V, 2.24 V within the first 50 ns, and a pad peak of 5.50 V. The
+   rail enters the hold window at 0.50 us and reads 4.06 V at 5 us.
 
 .. figure:: zap_slow_cold.png
 
    Zap at slow_cold, extracted layout (R3). The run printed a rail
-   peak of 4.66 V, 2.28 V within the first 50 ns, and a pad peak of
-   5.61 V. The rail peak falls in the hold phase, over the 4.6 V limit of
-   that phase.
+   peak of 4.58 V, 2.28 V within the first 50 ns, and a pad peak of
+   5.61 V. The rail enters the hold window at 0.59 us and reads 4.10 V
+   at 5 us.
 
 7.2 Rail after a fired clamp
 ----------------------------
@@ -731,25 +852,25 @@ The table gives the rail that R3 printed at each current.
      - slow_cold (V)
      - fast_hot (V)
    * - 100 uA
-     - 4.143
-     - 4.035
-     - 4.248
+     - 4.131
+     - 4.026
+     - 4.322
    * - 1 mA
-     - 4.148
-     - 4.060
-     - 4.264
+     - 4.189
+     - 4.093
+     - 4.327
    * - 10 mA
-     - 4.139
-     - 4.049
-     - 4.268
+     - 4.191
+     - 4.094
+     - 4.331
    * - 100 mA
-     - 4.148
-     - 4.059
-     - 4.284
+     - 4.193
+     - 4.096
+     - 4.336
    * - 1 A
-     - 4.243
-     - 4.160
-     - 4.382
+     - 4.205
+     - 4.387
+     - 4.354
 
 7.3 Pad spectrum
 ----------------
@@ -889,6 +1010,6 @@ over its corners. The table gives each cell's area and own row.
      - on-time for a step to 4.5 V into 40 pF, at least 60 ns
      - 78.4 ns
    * - nicrail_hold
-     - 37805 um2
+     - 42925 um2
      - trip level on a slow ramp, 3.8 to 4.6 V
-     - 4.58 V
+     - 4.28 to 4.44 V

@@ -8,8 +8,9 @@ nicrail design review record
 The plan was reviewed against the specification before the first circuit
 was drawn, and a second review added two cases later. The first cut was
 then reviewed as a whole circuit (DR12 to DR18), the repair plan once
-more before work on it (DR19 to DR23), and the drawn core (DR24 to DR26,
-section 5). Every finding below was worked
+more before work on it (DR19 to DR23), the drawn core (DR24 to DR26,
+section 5), and the hold phase of the finished macro (DR27 to DR31 and
+DR33, section 6). Every finding below was worked
 again on the current schematic. Unless a block testbench or an
 outside-CI run is named, a figure comes from the schematic in the
 ``signoff run signoff/nicrail.toml`` of the hold redesign, worst over the
@@ -369,3 +370,102 @@ min on 8 cores), worst over the four corners unless named.
        to 4.38 V at every corner, rising with current. The model's gm now
        comes from the hold block's output current against the rail, and
        its hold level from the rail at 1 mA (doc/model.rst).
+
+
+6. Findings on the hold phase
+=============================
+
+The review of the finished macro found that the hold phase did not act
+as one proportional loop. The release sink worked while the discharge
+still flowed, the rail sagged after its peak, a resistively fed rail
+oscillated, and some rows had no mismatch run. The hold block was made
+one continuous loop with an expansive sink and source, and the zap now
+runs to 5 us (note on the switched hand-over). Figures come from
+``signoff run signoff/nicrail.toml`` on the extracted cells at the
+revision that records this section (47.9 min on 8 cores, with two other
+simulations on the machine for part of it), worst over the four corners
+unless named. Schematic figures come from ``signoff sim`` with
+``--schematic`` at revision 51d706e, as named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR27
+     - In every 2 kV zap the release sink acted while current flowed, and
+       the loop itself made the highest rail of the zap (4.66 V at
+       slow_cold).
+     - high
+     - One continuous loop from the end of the trigger's pulse. The sink
+       and the source act at all times, and the HOLD flag drives only
+       the release sink Ms. Ms still acts from the end of the trigger's
+       pulse until HOLD rises near the hold level, and it is not faded
+       by a level of its own (listed as hold_release_level).
+     - zap_hold_peak: 4.37 to 4.60 V, missed at fast_hot by 1.5 mV.
+       With 0 and 1 nF: 4.36 to 4.65 V, missed with 1 nF at fast_hot and
+       slow_cold. The peak comes from a second climb near 0.8 us (note
+       on the late climb). zap_rail_peak: 4.60 V, met.
+   * - DR28
+     - After the peak the rail sagged to 3.60 V (tt) by 5 us, and the
+       ring row could not see it.
+     - high
+     - Expansive sink and source (Mon and Mop, each driven through Re or
+       Rep from a diode replica). The gate slew 0.1 V under the hold
+       level is 0.25 to 0.3 V/us at tt (schematic), short of the
+       0.6 V/us of the plan (listed as hold_gate_slew). New row
+       zap_hold_window, computed in benches/measure.py and tested on
+       known, sagging and rebounding waveforms.
+     - zap_hold_window: the lowest rail after the entry into 3.8 to
+       4.6 V is 3.93 V (fast_hot, at 5 us), and the high side misses as
+       zap_hold_peak. On 30 samples at tt and slow_cold, 15 of 60 leave
+       the window, 3.735 to 4.940 V, because the hold level spreads with
+       sigma 0.146 V (listed). zap_hold_ring: 0 at every corner and
+       sample.
+   * - DR29
+     - A rail fed through 10 kohm from 24 V, with a supply that cannot
+       sink, swung from 3.89 to 4.78 V at slow_cold.
+     - high
+     - As DR27. The flag no longer switches the output.
+     - holding_resistive at 1, 2 and 10 mA: 0.002 mV or less at every
+       corner, against 10 mV. The start-up ramp, a forced current, still
+       limit-cycles on 3 of 30 samples at slow_cold and stops on a
+       fourth (note on the start-up limit cycle), through the release
+       flag.
+   * - DR30
+     - step_release was judged at the corners only.
+     - medium
+     - Own row step_release_mismatch, 30 samples at slow_cold and at
+       slow_hot.
+     - step_release: 2.7 to 10.1 uA. step_release_mismatch: 2.6 to
+       12.4 uA at slow_cold and 5.3 to 7.4 uA at slow_hot, met.
+   * - DR31
+     - The rail at which the clamp first acts from standby had no
+       mismatch run.
+     - medium
+     - Own rows hold_startup_overshoot_mismatch (mean plus 3 sigma) and
+       hold_startup_mismatch (worst sample), 30 samples at slow_cold.
+       The start-up deck now prints a hold level of 0 V when the rail
+       still swings by more than 10 mV over its last 5 us. The datasheet
+       gives the start-up peak as its own figure.
+     - hold_startup_overshoot: 4.89 to 5.02 V, missed at slow_cold. On
+       the 29 samples that run through: 4.80 to 5.41 V, 19 over 5.0 V,
+       mean plus 3 sigma 5.51 V. Samples 1, 8 and 10 cycle, and sample
+       28 stops inside the cycle (listed). The schematic reads 4.60 to 5.06 V, mean
+       plus 3 sigma 5.11 V, with no cycle.
+   * - DR33
+     - ``.ci/run`` took 45.7 min against the 30 min aim.
+     - medium
+     - Largest time steps apart from print steps, save lines, the AC run
+       of stability on its transient operating point, and a shorter
+       largest step only where figures moved (doc/cpu_time.rst).
+     - By the estimate of doc/cpu_time.rst the decks of the earlier
+       rows fell from about 264 to 176 CPU minutes, but the new rows add
+       60 step samples, 30 start-up samples and a zap of 5 us. The last
+       CI run before this revision took 41.5 min (2492 s) on 8 cores, and
+       the runs of the macro sign-off above took 21131 s in all (listed
+       as deck_time_budget).

@@ -299,6 +299,11 @@ on the tree of this revision.
      - 6.5%
      - 6.3%
 
+In the macro sign-off at revision a473562, after the expansion
+resistors Re and Rep went to 0.85 Mohm, the same bench read errors of 0.4
+to 3.6% on the rail peak, 4.5 to 7.7% on the first peak and 5.0 to 6.6%
+on the pad peak over the four corners (datasheet, section 5.6).
+
 The model reads the rail peak low at tt, slow_hot and fast_hot. Once its
 flag is up, the model's output sources and pulls the rail back towards
 vhold, while the transistors keep the rail near its peak for about 1 us

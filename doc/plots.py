@@ -96,7 +96,7 @@ def plot_zap(corner):
     folder = os.path.join(run_bench("zap", f"zap_{corner}", "rail_peak_v", corner), corner)
     time, (rail, pad, gate) = measure.read_wrdata(os.path.join(folder, "zap_wave.txt"), 3)
     figure, axes = pyplot.subplots(1, 2, figsize=(9, 3.4), sharey=True)
-    for axis, stop in zip(axes, (60e-9, 3e-6)):
+    for axis, stop in zip(axes, (60e-9, 5e-6)):
         keep = time <= stop
         scale = 1e9 if stop < 1e-6 else 1e6
         axis.plot(time[keep] * scale, pad[keep], label="PAD0")
@@ -107,6 +107,8 @@ def plot_zap(corner):
     axes[0].set_ylabel("voltage (V)")
     axes[0].axhline(6.0, color="grey", linestyle=":", linewidth=1)
     axes[0].axhline(5.0, color="grey", linestyle="--", linewidth=1)
+    for level in (3.8, 4.6):
+        axes[1].axhline(level, color="grey", linestyle=":", linewidth=1)
     axes[1].legend(loc="upper right", fontsize=8)
     figure.suptitle(f"Positive 2 kV HBM zap, PAD0 to VSS, {corner}, extracted layout", fontsize=10)
     figure.tight_layout()
@@ -245,12 +247,19 @@ def plot_pad_cap():
 
 
 if __name__ == "__main__":
+    plots = {
+        "pad_cap": plot_pad_cap,
+        "leakage": plot_leakage,
+        "holding": plot_holding,
+        "zap":     lambda: (plot_zap("tt"), plot_zap("slow_cold")),
+        "thd":     plot_thd,
+    }
+    names = sys.argv[1:] or list(plots)
+    unknown = [name for name in names if name not in plots]
+    if unknown:
+        sys.exit(f"plots: unknown plot {' '.join(unknown)}; known: {' '.join(plots)}")
     try:
-        plot_pad_cap()
-        plot_leakage()
-        plot_holding()
-        plot_zap("tt")
-        plot_zap("slow_cold")
-        plot_thd()
+        for name in names:
+            plots[name]()
     except (PlotError, measure.MeasureError) as error:
         sys.exit(f"plots: {error}")

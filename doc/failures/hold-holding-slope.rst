@@ -268,7 +268,9 @@ Fix
 
 XR4 was removed with the changes of the note on the hold-phase overshoot.
 The sink mirror is now a plain 10x copy like the source, so the loop
-settles where the two halves of the tail are equal at any boost.
+settles where the two halves of the tail are equal at any boost. The
+table gives the rail after the change.
+
 .. list-table:: Rail 19 us after the firing pulse, V (holding testbench, extracted cells, revision 7b20db4)
    :header-rows: 1
 

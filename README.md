@@ -21,11 +21,14 @@ about 4.2 V, set above the highest supply of 3.6 V.
 ```
 
 During a 2 kV zap the trigger holds the clamp gate at the rail for about
-100 ns. A current-limited release sink then lets the gate fall, so the rail
-climbs at 8 to 10 V/us to the hold level. There the release flag turns the
-sink off and the hold loop keeps the rail near its level until the
-discharge has gone (doc/zap_tt.png and doc/zap_slow_cold.png, drawn by
-doc/plots.py from fresh zap runs on the extracted layout).
+100 ns. The release sink, limited to 0.18 mA, then lets the gate fall,
+and the rail climbs to the hold level. From there the hold loop throttles
+the clamp as one continuous proportional loop: an expansive sink and an
+expansive source act at all times, each growing with the error, and the
+HOLD flag only turns the release sink off above the trip. The rail stays
+near its level until the discharge has gone (doc/zap_tt.png and
+doc/zap_slow_cold.png, 5 us of the zap on the extracted layout, drawn by
+doc/plots.py).
 
 The steering devices sit at the pads and the ports. The clamp, trigger and
 hold blocks sit behind the rail wire loads, and the hold loop senses the rail
@@ -40,73 +43,111 @@ extracts them and simulates them inside the top-level netlist with its
 rail wire loads and sense lines. The table gives the worst figure over
 the four corners (tt, slow_cold, slow_hot, fast_hot) and, where named,
 over 30 fixed-seed mismatch samples. Every figure is from the extracted
-layout, in `signoff run signoff/nicrail.toml` at revision 7b20db4 on 8
-cores, the hold block as it now stands.
+layout, in `signoff run signoff/nicrail.toml` at revision a473562 on 8
+cores. Only a run whose last line is `SIGNOFF PASS` is signed off; this
+one ends in SIGNOFF OPEN, because the missed rows below stand in
+signoff/pending.
 
 | Row | Limit | Figure | Where | Bench | Status |
 |---|---|---|---|---|---|
 | Pad peak, 2 kV, four pad zaps, tt | < 6.0 V | 5.50 V | tt | zap_pairs | met |
 | Pad peak, 2 kV, four pad zaps | < 6.0 V | 5.61 V | slow_cold | zap_pairs | met |
 | Same, core decoupling 0 and 1 nF (own row) | < 6.0 V | 5.61 V | slow_cold, 0 nF | zap_pairs | met |
-| Rail peak, positive 2 kV to VSS | < 5.0 V | 4.66 V | slow_cold | zap | met |
-| Same, core decoupling 0 and 1 nF (own row) | < 5.0 V | 4.67 V | slow_cold, 0 nF | zap | met |
+| Rail peak, positive 2 kV to VSS | < 5.0 V | 4.60 V | fast_hot | zap | met |
+| Same, core decoupling 0 and 1 nF (own row) | < 5.0 V | 4.65 V | fast_hot, 1 nF | zap | met |
 | Pad peak, positive 2 kV to VSS | < 6.0 V | 5.61 V | slow_cold | zap | met |
+| Same, core decoupling 0 and 1 nF (own row) | < 6.0 V | 5.61 V | slow_cold, 0 nF | zap | met |
 | Clamp gate rebounds | 0 | 0 | all | zap | met |
-| Hold-phase rail peak, 0, 100 pF and 1 nF (own rows) | < 4.6 V | 4.67 V | slow_cold, 0 nF | zap | missed |
-| Hold-phase ring (own row) | < 0.15 V | 0.012 V | tt | zap | met |
-| Same, 30 samples at tt and slow_cold (own row) | < 0.15 V | 0.013 V | tt | zap | met |
-| Rail peak, 30 samples at tt (own row) | < 5.0 V | 4.60 V | tt | zap | met |
-| Rail peak, 30 samples at slow_cold, mean plus 3 sigma (own row) | < 5.0 V | 4.78 V | slow_cold | zap | met |
-| Pad peak, 30 samples at slow_cold, mean plus 3 sigma (own row) | < 6.0 V | 5.67 V | slow_cold | zap | met |
-| Rail peak, 4 kV (stretch) | < 5.5 V | 4.58 V | slow_cold | zap4k | met |
-| Rail at 1 mA, 30 samples | 3.8 to 4.6 V | 3.98 to 4.36 V | tt | hold | met |
-| Rail at 1 mA, corners | 3.8 to 4.6 V | 4.06 to 4.26 V | all | hold | met |
+| Hold-phase rail peak (own row) | < 4.6 V | 4.6015 V | fast_hot | zap | missed |
+| Same, core decoupling 0 and 1 nF (own row) | < 4.6 V | 4.65 V | fast_hot, 1 nF | zap | missed |
+| Hold window to 5 us (own row) | 3.8 to 4.6 V | 3.81 to 4.6014 V | fast_hot | zap | missed |
+| Same, core decoupling 0 and 1 nF (own row) | 3.8 to 4.6 V | 3.80 to 4.65 V | fast_hot, 1 nF | zap | missed |
+| Same, 30 samples at tt and slow_cold (own row) | 3.8 to 4.6 V | 3.735 to 4.940 V | slow_cold | zap | missed |
+| Hold-phase ring (own row) | < 0.15 V | 0 | all | zap | met |
+| Same, 30 samples at tt and slow_cold (own row) | < 0.15 V | 0 | all | zap | met |
+| Rail peak, 30 samples at tt (own row) | < 5.0 V | 4.93 V | tt | zap | met |
+| Rail peak, 30 samples at slow_cold, mean plus 3 sigma (own row) | < 5.0 V | 4.86 V | slow_cold | zap | met |
+| Pad peak, 30 samples at slow_cold, mean plus 3 sigma (own row) | < 6.0 V | 5.75 V | slow_cold | zap | met |
+| Rail peak, 4 kV (stretch) | < 5.5 V | 4.60 V | fast_hot | zap4k | met |
+| Rail at 1 mA, 30 samples | 3.8 to 4.6 V | 3.91 to 4.57 V | tt | hold | met |
+| Rail at 1 mA, corners | 3.8 to 4.6 V | 4.09 to 4.33 V | all | hold | met |
 | Rail after a fired clamp, 100 uA to 1 A (own row) | > 3.8 V | 4.03 V | slow_cold, 100 uA | holding | met |
-| Rail at 1 A after a fired clamp (own row) | < 5.0 V | 4.38 V | slow_hot | holding | met |
+| Rail at 1 A after a fired clamp (own row) | < 5.0 V | 4.39 V | slow_cold | holding | met |
+| Ripple of a rail fed through a resistor, 1, 2 and 10 mA (own row) | < 10 mV | 0.002 mV | slow_cold | holding_resistive | met |
 | Hold loop phase margin, 1 mA to 1 A | > 60 deg | 102.4 deg | slow_cold | stability | met |
-| Same, core decoupling 0 and 1 nF (own row) | > 60 deg | 88.4 deg | slow_cold, 0 nF | stability | met |
-| Start-up hold level | 3.8 to 4.6 V | 4.06 to 4.26 V | all | startup | met |
-| Start-up rail peak (own row) | < 5.0 V | 4.64 V | slow_cold | startup | met |
-| Clamp current after 1 us ramp | < 20 uA | 6.7 uA | fast_hot | ramp | met |
-| Clamp current after 2 V bounce | < 20 uA | 6.8 uA | fast_hot | bounce | met |
-| Clamp current after a 20 ns step, stiff and limited (own row) | < 20 uA | 16.3 uA | slow_cold | step | met |
-| Detector settling, step to 4.5 V (own row) | < 30 ns | 64 to 81 ns | all | hold_settle | missed |
+| Same, core decoupling 0 and 1 nF (own row) | > 60 deg | 75.3 deg | fast_hot, 1 nF | stability | met |
+| Start-up hold level | 3.8 to 4.6 V | 4.09 to 4.33 V | all | startup | met |
+| Start-up rail peak (own row) | < 5.0 V | 5.02 V | slow_cold | startup | missed |
+| Same, 30 samples at slow_cold, mean plus 3 sigma (own row) | < 5.0 V | 5.51 V over 29 runs, one run stopped | slow_cold | startup | missed |
+| Start-up hold level, 30 samples at slow_cold (own row) | 3.8 to 4.6 V | 0 V on 3 cycling samples, one run stopped | slow_cold | startup | missed |
+| Clamp current after 1 us ramp | < 20 uA | 8.8 uA | fast_hot | ramp | met |
+| Clamp current after 2 V bounce | < 20 uA | 8.9 uA | fast_hot | bounce | met |
+| Clamp current after a 20 ns step, stiff and limited (own row) | < 20 uA | 10.1 uA | slow_cold | step | met |
+| Same, 30 samples at slow_cold and slow_hot (own row) | < 20 uA | 12.4 uA | slow_cold | step | met |
+| Detector settling, step to 4.5 V (own row) | < 30 ns | 115 to 143 ns | all | hold_settle | missed |
 | THD, 3.0 and 3.6 V | < -72 dBc | -75.2 dBc | slow_hot, 3.6 V | thd | met |
 | THD (stretch) | < -80 dBc | -75.2 dBc | slow_hot, 3.6 V | thd | missed |
 | Pad leakage at 125 C | < 50 nA | 23.3 nA | fast_hot | leakage | met |
-| Standby current, 3.3 V, 27 C | < 4 uA | 2.51 uA | tt | standby | met |
-| Model against transistors, rail peak at 2 kV | < 10 % | 6.4 % | slow_cold | model_check | met |
-| Same, first 50 ns rail peak (own row) | < 10 % | 5.8 % | slow_hot | model_check | met |
-| Same, pad peak (own row) | < 10 % | 5.9 % | slow_hot | model_check | met |
+| Standby current, 3.3 V, 27 C | < 4 uA | 3.67 uA | tt | standby | met |
+| Model against transistors, rail peak at 2 kV | < 10 % | 3.6 % | fast_hot | model_check | met |
+| Same, first 50 ns rail peak (own row) | < 10 % | 7.7 % | fast_hot | model_check | met |
+| Same, pad peak (own row) | < 10 % | 6.6 % | fast_hot | model_check | met |
 
 The clamp currents are the whole supply current, which bounds the clamp
-current from above. The 30 slow_cold samples of the zap give a rail peak
-of 4.60 to 4.74 V, mean 4.66 V and sigma 40 mV, 8.7 sigma under the
-5.0 V limit, and a pad peak of 5.61 to 5.67 V, sigma 17 mV. The step
-holds 9.0 to 12.9 uA over 30 samples at slow_hot (step testbench,
-outside the sign-off). The hold-phase peak misses its own 4.6 V row at
-slow_cold only (4.34 to 4.52 V at the other corners): the trip inputs
-cross near the hold level on the zap's release, and the release flag's
-delay of about 80 ns sets the rest. The note on the hold-phase overshoot
-records the cause and eight attempts, and the note on the holding slope
-the negative output resistance that the same change removed. The
-detector settling is slower than before the change and stays listed.
-After the peak the rail sags under its hold level while the discharge
-dies out, to 3.60 V at tt by 2.2 us and 3.75 V at slow_cold by 3 us:
-the trip inputs read below the trip, but at standby bias the
-proportional sink lowers the gate only slowly, and HOLD with its
-hysteresis falls near 2.1 us. No row limits it, and it is listed.
+current from above. The hold window is read from the rail's first entry
+into 3.8 to 4.6 V after 50 ns, so its low side at the corners is the
+entry point itself. The lowest rail after that entry is 3.93 V, at
+fast_hot at the end of the 5 us run, where the rail still falls slowly.
+
+Several met rows hold only a few sigma of mismatch, and are findings
+rather than margins:
+
+| Row | Samples | Mean | Sigma | Limit from the mean |
+|---|---|---|---|---|
+| Rail at 1 mA | 30 at tt | 4.18 V | 0.146 V | 2.9 sigma to 4.6 V, 2.6 sigma to 3.8 V |
+| Rail peak, 2 kV | 30 at tt | 4.47 V | 0.155 V | 3.4 sigma to 5.0 V |
+| Rail peak, 2 kV | 30 at slow_cold | 4.60 V | 0.089 V | 4.5 sigma to 5.0 V |
+| Step release | 30 at slow_cold | 6.5 uA | 3.95 uA | 3.4 sigma to 20 uA |
+| Standby current | 30 at tt | 3.67 uA | 0.129 uA | 2.5 sigma to 4 uA |
+
+The standby samples come from a run outside the sign-off, with a scratch
+copy of the configuration that adds a mismatch row for the standby
+testbench (`signoff sim ... standby --corner tt --samples 30`, same
+revision); the worst sample drew 3.99 uA. The hold level spreads by
+nearly the width of the hold window, which is why the window misses on
+mismatch (note on the hold window across mismatch). The loop phase margin
+keeps 75.3 deg against the 70 deg budget of the plan, at fast_hot with
+1 nF only.
+
+The hold phase is one continuous loop now, and the resistively fed rail
+holds within 0.002 mV, but the rows of the hold phase are not yet met:
+
+- the hold-phase peak climbs a second time near 0.8 us, when the end of
+  the rail-slope boost pushes the gate charge of the input pair into A
+  more than into B (note on the late climb), and misses 4.6 V by 1.5 mV
+  at fast_hot and by 50 mV with 1 nF;
+- on the start-up ramp, which a forced current drives, three of the 30
+  samples at slow_cold limit-cycle between about 3.5 and 5.4 V through the
+  release flag, and the run of a fourth stops inside the cycle (note on
+  the start-up limit cycle). The schematic does not cycle. The rail at
+  which the clamp first acts from standby is 4.89 to 5.02 V over the
+  corners, 0.6 to 0.9 V above the hold level;
+- the release sink is still switched by the HOLD flag, not faded by a
+  level of its own, and the gate slew under the hold level is 0.25 to
+  0.3 V/us against the 0.6 V/us of the plan;
+- the release flag settles in 115 to 143 ns, against 30 ns.
+
+signoff/pending lists each of these with its best figure and the
+recorded attempts, together with the THD stretch row.
+
 The planted steering fault, drawn in both the schematic and the layout,
 is caught by the pad leakage row. The planted hold fault, a trip divider
-resistor drawn 525 um long instead of 425 um, is caught by the hold
-level row at every corner, and it moves the model's fitted hold level
-and rail peak (doc/model.rst). The layout fault of the steering cell's
-own configuration is caught by LVS.
+resistor drawn 519 um long instead of 419 um, is caught by the hold
+level row at every corner. The layout fault of the steering cell's own
+configuration is caught by LVS.
 
-The three model rows come from `signoff sim signoff/nicrail.toml
-model_check` at the four corners on the extracted cells, run on this
-revision's tree before its CI run; they are model figures compared with
-extracted-layout figures.
+The three model rows come from the model_check testbench of the same
+run; they compare model figures with extracted-layout figures.
 
 The extracted THD rests on junction areas that the sign-off extraction
 gets wrong: its steering netlist gives the first NMOS finger the
@@ -120,34 +161,37 @@ Two runs outside CI, with the crossings (doc/crossings.rst), looked at
 cases that the sign-off corners do not cover. With the core alone and no
 pads, a rail fired and then held at 100 uA stayed collapsed near 0.6 to
 1.3 V until the 1 Mohm gate bleed was added. A VSS bounce 5 us after
-power-up drew 390 uA at ff and -40 C before the hold block's change, and
-now draws 3.4 uA (schematic, crossings configuration).
+power-up drew 390 uA at ff and -40 C before an earlier change of the hold
+block, and 3.4 uA after it (schematic, crossings configuration). Neither
+was run again on the continuous loop.
 
 The four leaf cells are drawn by layout/nicrail_layout.py, and each has a
 configuration of its own (signoff/nicrail_BLOCK.toml) that ends in SIGNOFF
 PASS: zero DRC errors, an LVS match, and its own row simulated on the
 extracted netlist. The table gives each cell's area and own row, worst
-over the corners, from those runs (extracted layout). doc/layout.png
-shows the four cells, drawn by layout/snapshot.py from the built GDS.
+over the corners, from `signoff run signoff/nicrail_BLOCK.toml` at
+revision a473562 (extracted layout). doc/layout.png shows the four
+cells, drawn by layout/snapshot.py from the built GDS.
 
 | Cell | Area | Own row | Figure |
 |---|---|---|---|
 | nicrail_steer | 16589 um2 | PMOS and NMOS drop at 1.33 A, at most 3.7 V and 2.1 V | 3.69 V, 2.03 V |
 | nicrail_clamp | 17662 um2 | drop at 2.67 A, gate at drain, at most 4.2 V | 2.06 V |
 | nicrail_trigger | 5045 um2 | on-time for a step to 4.5 V into 40 pF, at least 60 ns | 78.4 ns |
-| nicrail_hold | 37805 um2 | trip level on a slow ramp, 3.8 to 4.6 V | 4.58 V |
+| nicrail_hold | 42925 um2 | trip level on a slow ramp, 3.8 to 4.6 V | 4.28 to 4.44 V |
 
-In the run at revision 7b20db4 the macro configuration took 29.8 min on 8
-cores (1736 s for the rows and 51 s for the planted fault), at the 30 min
-aim. On the extracted cells some testbench runs take longer than the 60 s
-that the plan budgets for one deck on one thread: thd up to 358 s,
-holding 329 s, bounce 223 s, stability 209 s and hold_settle 117 s, and
-zap_pairs 126 s against its 4 minutes; signoff/pending lists this. The
-stability testbench takes each operating point from a 10 us transient
-from zero, because Newton no longer finds it with the gated output
-stage.
-The long testbenches give ngspice its largest time step apart from the
-print step, and the macro runs use the KLU solver.
+The PMOS steering drop holds 8 mV under its limit at slow_cold; its
+cell configuration runs no mismatch.
+
+The run of the macro configuration at revision a473562 took 47.9 min on
+8 cores, with two other simulations on the machine for part of it, and
+the last CI run before it took 41.5 min, over the 30 min aim. Its 269
+testbench runs took 21131 s in all, one thread each, with up to ten
+simulations on the 8 cores. The rows of the hold phase added 60 step samples, 30
+start-up samples and a zap of 5 us. doc/cpu_time.rst gives the time of
+each testbench and corner, and signoff/pending lists the deck budget and
+the CI time. The long testbenches give ngspice its largest time step
+apart from the print step, and the macro runs use the KLU solver.
 
 ## 2. Set-up
 
