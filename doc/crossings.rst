@@ -50,11 +50,14 @@ comparison. The table lists the crossings.
 ==========
 
 The table gives the figures that each bench prints, from ``make
-crossings`` at revision 7b20db4 after the hold block's change. Every
-block works at every crossing, and no row of the specification is missed
-there. The
-hold detector's settling misses its own 30 ns limit at the crossings as
-it does at the sign-off corners, and is listed in signoff/pending.
+crossings`` at revision 7b20db4 after the hold block's change. Each
+bench works at every crossing of the table. Only these shortest
+testbenches were run there, so the table does not show that every row
+of the specification is met at the crossings. The hold detector's
+settling misses its own 30 ns limit at the crossings as it does at the
+sign-off corners, and is listed in signoff/pending. At ss and -40 C
+with best-case passives the hold loop limit-cycles (section on the
+start-up hold below).
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +160,25 @@ the failure notes. The bounce_early run above was repeated with the
 bleed: 389.6 and 191.7 uA, unchanged. With the changed hold block
 (revision 7b20db4): 4.13 to 4.24 V at tt and 3.98 to 4.15 V at
 slow_cold.
+
+
+Start-up hold, slow and cold with best-case passives
+----------------------------------------------------
+
+Commands, extracted layout, run once outside CI at revision 183d47d,
+with a scratch copy of ``signoff/nicrail.toml`` in build/check, not
+kept, that adds the corner slow_cold_bcs (ss devices, 3.0 V, -40 C, res,
+cap and hbt at bcs)::
+
+    signoff sim build/check/nicrail_scratch.toml startup --corner slow_cold_bcs --samples 0 -j 1
+    signoff sim build/check/nicrail_scratch.toml hold --corner slow_cold_bcs --samples 0 -j 1
+
+Result: failing. With 1 mA brought in from standby over 20 us (startup
+testbench), the hold loop limit-cycles, and the rail swings from 3.58 to
+5.53 V over 55 to 60 us, so the testbench prints a hold level of 0 V
+against 3.8 to 4.6 V. Its start-up peak is 5.53 V against 5.0 V. With
+1 mA reached in 2 us (hold testbench) the rail settles at 4.13 V. At the
+sign-off corner slow_cold, with wcs passives, both testbenches settle
+(4.09 V in the sign-off run at revision a473562). The cause is the
+release sink switched by the HOLD flag, listed as hold_release_level in
+signoff/pending.

@@ -13,8 +13,13 @@ multi-finger sg13_hv NMOS, carries the current from VDD to VSS. A short
 RC edge trigger turns the clamp fully on at the start of a zap, and a
 proportional hold loop keeps it on while the rail stays above a hold
 level of about 4.2 V, which is set above the highest supply of 3.6 V.
-Every device works in a region that the PSP compact models describe
-(forward junctions and MOS channels), never in snapback or breakdown.
+In simulation every device stays in forward junction and MOS channel
+operation. The pad peak of a 2 kV zap (up to 5.61 V at the steering NMOS
+drain, and up to 5.49 V at the steering PMOS drain in a negative zap to
+VDD, section 5.3) lies above the minimum drain breakdown voltage of the
+sg13_hv devices in the SG13G2 Process Specification (sections 2.4 HV-NMOS
+and 2.5 HV-PMOS). On a part near that minimum the steering junctions may
+avalanche at the peak, which the compact models do not describe.
 
 The macro contains four leaf cells, which are drawn, and a top level that
 is kept as a netlist (circuits/nicrail.sp) with the rail wire loads and
@@ -74,10 +79,12 @@ VDD_SENSE and VSS_SENSE are nets inside the macro.
 
 In normal operation the supply stays at or below 3.6 V, under the hold
 level, and the hold block sinks GATE so that the clamp stays off. The
-edge detector does not respond to a 1 us supply ramp. A fast VSS bounce
-or supply step may fire it, and the clamp then turns off by itself once
-the detector times out, because the rail is below the hold level and the
-hold block discharges the gate.
+trigger does not fire on a 1 us supply ramp, but the clamp gate rises
+partway during the ramp, and the clamp conducts several milliamperes
+until the ramp ends. A fast VSS bounce or supply step may fire the
+trigger, and the clamp then turns off by itself once the detector
+times out, because the rail is below the hold level and the hold block
+discharges the gate.
 
 A positive zap from a pad to VSS forward-biases the PMOS drain junction
 into VDD. The rail rises, the Miller capacitance lifts GATE, and the
@@ -422,7 +429,9 @@ those of the specification and of the nicrail architecture plan
      - 0.001
      - 0
      - met
-   * - Hold loop phase margin, 1 mA to 1 A (deg)
+   * - Hold loop phase margin, core alone from
+       an ideal current source, 1 mA to 1 A
+       (deg)
      - > 60
      - 103.8
      - 102.4
@@ -514,15 +523,19 @@ those of the specification and of the nicrail architecture plan
      - met
 
 The leakage row runs every corner at 125 C with the corner's own devices
-and supply, and the standby row runs at tt only. The ramp, bounce and
-step rows measure the whole supply current, which bounds the clamp
-current from above. The hold-phase peak is the rail peak at every
-corner, because the rail stays near 2.2 V in the first 50 ns of the
-discharge (2.24 V at tt and 2.28 V at slow_cold). The hold window is
-read from the rail's first entry into 3.8 to 4.6 V after 50 ns, so its
-low side is that entry. The lowest rail after it is 3.93 V at fast_hot,
-3.96 V at slow_hot, 4.06 V at tt and 4.10 V at slow_cold, each at the
-end of the 5 us run.
+and supply, and the standby row runs at tt only. The phase margins are
+for the core alone (nicrail_core, without the steering cells and pad
+loads) driven by an ideal current source, as in the stability testbench.
+The whole macro fed through a resistor keeps less margin at fast_hot
+with 1 nF, under the 70 deg budget of the nicrail architecture plan. The
+ramp, bounce and step rows measure the whole supply current, which
+bounds the clamp current from above. The hold-phase peak is the rail
+peak at every corner, because the rail stays near 2.2 V in the first
+50 ns of the discharge (2.24 V at tt and 2.28 V at slow_cold). The hold
+window is read from the rail's first entry into 3.8 to 4.6 V after
+50 ns, so its low side is that entry. The lowest rail after it is 3.93 V
+at fast_hot, 3.96 V at slow_hot, 4.06 V at tt and 4.10 V at slow_cold,
+each at the end of the 5 us run.
 
 The four pad zaps of R1 give the pad peaks below, taken against the
 grounded pin, with 100 pF of core decoupling.
@@ -565,8 +578,11 @@ after the rail has passed its hold level by 0.6 to 0.9 V, and the
 start-up rail peak gives that level. The table gives it at every corner
 and over 30 mismatch samples at slow_cold, its worst corner. On the
 extracted layout three of the samples limit-cycle between about 3.5 V
-and 5.4 V, and a fourth run stops inside the cycle. The schematic does
-not show the cycle (section 6).
+and 5.4 V, and a fourth run stops inside the cycle. The cycle is not
+confined to slow_cold samples. It also appears at tt across mismatch
+(section 5.5) and, with nominal devices, at ss and -40 C with best-case
+passives (nicrail range crossings, section 2). On the start-up testbench
+the schematic's 30 samples at slow_cold do not cycle.
 
 .. list-table:: Start-up rail peak
    :header-rows: 1
@@ -607,7 +623,8 @@ layout and give the figures below.
      - Corner
      - 30 samples
      - Limit
-   * - Rail at 1 mA DC clamp current
+   * - Rail at 1 mA DC clamp current, 1 mA
+       reached in 2 us
      - tt
      - 3.91 to 4.57 V, mean 4.18 V, sigma
        0.146 V
@@ -662,13 +679,24 @@ layout and give the figures below.
        stops
      - 3.8 to 4.6 V, every sample
 
-The rail at 1 mA holds its limits by 2.9 sigma above and 2.6 sigma
-below its mean, and the 2 kV rail peak at tt by 3.4 sigma. The step
+The rail at 1 mA holds its limits by 2.9 sigma above and 2.6 sigma below
+its mean, and the 2 kV rail peak at tt by 3.4 sigma. The hold testbench
+brings in 1 mA within 2 us and takes the mean rail over 35 to 40 us, so
+it cannot show a cycle. A current that rises over 20 us, as in the
+start-up testbench, starts one on some samples (section 5.4). The step
 current at slow_cold holds 20 uA by 3.4 sigma. In a run outside the
 sign-off, with a scratch copy of the configuration that adds a mismatch
 row for the standby testbench (30 samples at tt, revision a473562), the
 standby current read 3.49 to 3.99 uA, mean 3.67 uA and sigma 0.129 uA,
 2.5 sigma under its 4 uA limit.
+
+The start-up testbench was also run outside the sign-off on 30 samples
+at tt (``signoff sim signoff/nicrail.toml startup --corner tt --samples
+30 -j 8``, revision 183d47d). 28 samples settle at 3.91 to 4.57 V after
+a peak of 4.70 to 5.26 V. The runs of samples 1 and 15 stop on a time
+step too small. Run again from copies of their run folders with a
+largest time step of 5 ns, sample 1 limit-cycles between 3.57 and
+5.28 V over 55 to 60 us, and sample 15 settles at 4.24 V.
 
 5.6 Behavioural model
 ---------------------
@@ -773,7 +801,11 @@ and the recorded attempts.
 - The start-up rail peak reaches 5.02 V at slow_cold, and 4.80 to
   5.41 V over the samples there. Three samples limit-cycle through the
   release flag with a period of about 3.7 us, and the run of a fourth
-  stops inside the cycle. The schematic shows no cycle.
+  stops inside the cycle. The same testbench, a 1 mA that rises over
+  20 us, also limit-cycles on one of 30 samples at tt and, with nominal
+  devices, at ss and -40 C with best-case passives (3.58 to 5.53 V in
+  the run of the nicrail range crossings, section 2). The schematic's
+  samples at slow_cold show no cycle there.
 - The release sink is still switched by the HOLD flag, which comes from
   the trip detector, and is not faded by a level of its own. The gate
   falls at 0.25 to 0.3 V/us with the rail 0.1 V under its hold level

@@ -469,3 +469,11 @@ unless named. Schematic figures come from ``signoff sim`` with
        CI run before this revision took 41.5 min (2492 s) on 8 cores, and
        the runs of the macro sign-off above took 21131 s in all (listed
        as deck_time_budget).
+   * - DR34
+     - Start-up cycle stated for slow_cold samples only, core-alone phase
+       margin given as the macro's, and steering avalanche at the 2 kV
+       pad peak unstated.
+     - medium
+     - Statements narrowed.
+     - Start-up testbench, tt mismatch and ss, -40 C, bcs: cycles
+       (hold_startup_mismatch, listed).

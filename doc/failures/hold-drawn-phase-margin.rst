@@ -84,5 +84,7 @@ lowest margin is then 75.3 deg, at fast_hot with 1 nF, and bounce,
 ramp and step stay met (``signoff sim signoff/nicrail.toml`` of the
 stability, zap, startup, step, bounce, ramp and hold testbenches with the
 circuits of revision 610f47c). The D1 and D2 tracks are still side by
-side, and the 70 deg budget of the plan holds by 5 deg only at that
-point.
+side. These margins are for the core alone driven by an ideal current
+source, as in the stability testbench. The whole macro fed through a
+resistor keeps less margin at fast_hot with 1 nF, under the 70 deg
+budget of the plan.

@@ -11,7 +11,8 @@ slow_cold --samples 30 -j 8``, revision 9b52724).
 Cause
 -----
 
-The schematic does not cycle. Its 30 samples at slow_cold
+On the start-up testbench the schematic does not cycle. Its 30 samples
+at slow_cold
 (``signoff sim signoff/nicrail.toml startup --schematic --corner
 slow_cold --samples 30 -j 2``, same revision and start-up deck) swing by
 0.001 mV or less over 55 to 60 us and peak at 4.60 to 5.06 V. There the
@@ -116,6 +117,24 @@ peak at slow_cold falls from 5.01 to 4.65 V. The phase margin with 1 nF
 is not monotonic in Cp4 (78, 56, 49 and 62 deg at 0.6, 0.43, 0.3 pF and
 none), because a second crossing near 0.5 MHz comes and goes, so none
 of these was drawn.
+
+Reach
+-----
+
+The cycle is not confined to slow_cold samples. At revision 183d47d the
+start-up testbench on the extracted cells (``signoff sim
+signoff/nicrail.toml startup --corner tt --samples 30 -j 8``) settled on
+28 of 30 samples at tt, and the runs of samples 1 and 15 stopped on a
+time step too small. Run again from copies of their folders with a
+largest step of 5 ns, sample 1 swings from 3.57 to 5.28 V over 55 to
+60 us, and sample 15 settles at 4.24 V. With nominal devices at ss and
+-40 C with bcs passives the rail swings from 3.58 to 5.53 V (nicrail
+range crossings, section 2). At both points the hold testbench, whose
+1 mA is reached in 2 us, settles (``signoff sim signoff/nicrail.toml
+hold --corner tt --samples 30 -j 8``, 4.06 V on tt sample 1, and 4.13 V at
+ss and -40 C, with no swing over 35 to 40 us in copies of the run
+folders that print the highest and lowest rail), so the hold-level rows
+do not see the cycle.
 
 Status
 ------

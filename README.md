@@ -69,12 +69,12 @@ signoff/pending.
 | Rail peak, 30 samples at slow_cold, mean plus 3 sigma (own row) | < 5.0 V | 4.86 V | slow_cold | zap | met |
 | Pad peak, 30 samples at slow_cold, mean plus 3 sigma (own row) | < 6.0 V | 5.75 V | slow_cold | zap | met |
 | Rail peak, 4 kV (stretch) | < 5.5 V | 4.60 V | fast_hot | zap4k | met |
-| Rail at 1 mA, 30 samples | 3.8 to 4.6 V | 3.91 to 4.57 V | tt | hold | met |
+| Rail at 1 mA reached in 2 us, 30 samples | 3.8 to 4.6 V | 3.91 to 4.57 V | tt | hold | met |
 | Rail at 1 mA, corners | 3.8 to 4.6 V | 4.09 to 4.33 V | all | hold | met |
 | Rail after a fired clamp, 100 uA to 1 A (own row) | > 3.8 V | 4.03 V | slow_cold, 100 uA | holding | met |
 | Rail at 1 A after a fired clamp (own row) | < 5.0 V | 4.39 V | slow_cold | holding | met |
 | Ripple of a rail fed through a resistor, 1, 2 and 10 mA (own row) | < 10 mV | 0.002 mV | slow_cold | holding_resistive | met |
-| Hold loop phase margin, 1 mA to 1 A | > 60 deg | 102.4 deg | slow_cold | stability | met |
+| Hold loop phase margin, core alone from an ideal current source, 1 mA to 1 A | > 60 deg | 102.4 deg | slow_cold | stability | met |
 | Same, core decoupling 0 and 1 nF (own row) | > 60 deg | 75.3 deg | fast_hot, 1 nF | stability | met |
 | Start-up hold level | 3.8 to 4.6 V | 4.09 to 4.33 V | all | startup | met |
 | Start-up rail peak (own row) | < 5.0 V | 5.02 V | slow_cold | startup | missed |
@@ -115,9 +115,12 @@ copy of the configuration that adds a mismatch row for the standby
 testbench (`signoff sim ... standby --corner tt --samples 30`, same
 revision); the worst sample drew 3.99 uA. The hold level spreads by
 nearly the width of the hold window, which is why the window misses on
-mismatch (note on the hold window across mismatch). The loop phase margin
-keeps 75.3 deg against the 70 deg budget of the plan, at fast_hot with
-1 nF only.
+mismatch (note on the hold window across mismatch). The rail at 1 mA is
+read by the hold testbench, which brings in 1 mA within 2 us and takes
+the mean rail over 35 to 40 us, so it cannot show a cycle. The phase
+margins are for the core alone driven by an ideal current source. The
+whole macro fed through a resistor keeps less margin at fast_hot with
+1 nF, under the plan's 70 deg budget.
 
 The hold phase is one continuous loop now, and the resistively fed rail
 holds within 0.002 mV, but the rows of the hold phase are not yet met:
@@ -129,9 +132,12 @@ holds within 0.002 mV, but the rows of the hold phase are not yet met:
 - on the start-up ramp, which a forced current drives, three of the 30
   samples at slow_cold limit-cycle between about 3.5 and 5.4 V through the
   release flag, and the run of a fourth stops inside the cycle (note on
-  the start-up limit cycle). The schematic does not cycle. The rail at
-  which the clamp first acts from standby is 4.89 to 5.02 V over the
-  corners, 0.6 to 0.9 V above the hold level;
+  the start-up limit cycle). The cycle is not confined to slow_cold
+  samples. It also appears at tt across mismatch and, with nominal
+  devices, at ss and -40 C with best-case passives (doc/crossings.rst).
+  On the start-up testbench the schematic's 30 samples at slow_cold do
+  not cycle. The rail at which the clamp first acts from standby is
+  4.89 to 5.02 V over the corners, 0.6 to 0.9 V above the hold level;
 - the release sink is still switched by the HOLD flag, not faded by a
   level of its own, and the gate slew under the hold level is 0.25 to
   0.3 V/us against the 0.6 V/us of the plan;
@@ -157,13 +163,16 @@ computed area, so the pad junctions to VSS are simulated at about twice
 their drawn area. signoff/pending lists this as a fault of the tool, with
 the stretch row.
 
-Two runs outside CI, with the crossings (doc/crossings.rst), looked at
+Runs outside CI, with the crossings (doc/crossings.rst), looked at
 cases that the sign-off corners do not cover. With the core alone and no
 pads, a rail fired and then held at 100 uA stayed collapsed near 0.6 to
 1.3 V until the 1 Mohm gate bleed was added. A VSS bounce 5 us after
 power-up drew 390 uA at ff and -40 C before an earlier change of the hold
 block, and 3.4 uA after it (schematic, crossings configuration). Neither
-was run again on the continuous loop.
+was run again on the continuous loop. A third run, on the extracted
+cells at ss and -40 C with best-case passives (revision 183d47d), found
+the start-up testbench limit-cycling between 3.58 and 5.53 V, and it is
+recorded there as failing.
 
 The four leaf cells are drawn by layout/nicrail_layout.py, and each has a
 configuration of its own (signoff/nicrail_BLOCK.toml) that ends in SIGNOFF
